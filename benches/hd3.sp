@@ -1,0 +1,39 @@
+hd3: third harmonic at the tap, 0.8 V peak differential
+.include ../build/readout.spice
+.include lib/mems.spice
+.include lib/loads.spice
+
+.param x0fs = 5u
+
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vbench vbench 0 {vdd}
+iref vbench iref 1u
+
+* rotor sides carry a small-signal drive only, to find the gain first
+vrp rotorp 0 dc 0 ac 0.5
+vrn rotorn 0 dc 0 ac 0.5 180
+xmems inp inn rotorp rotorn 0 q mems x0={x0fs}
+xdut vdd 0 iref inp inn tapp tapn sinp sinn clk readout
+xtap tapp tapn 0 tapload
+xclk clk vdd 0 clkload
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* amplitude for 0.8 V peak at the tap from the small-signal gain (2 pC per volt of drive)
+ac lin 1 6k 6k
+let gain_vpc = mag(v(tapp) - v(tapn))/2
+let x0 = 0.8/gain_vpc*1e-12/8e-8
+echo "gain_vpc_ac = $&gain_vpc"
+alterparam x0fs = $&x0
+reset
+
+save tapp tapn
+tran 0.1u 5.2m 0 0.1u
+linearize v(tapp) v(tapn)
+wrdata hd3.dat v(tapp) v(tapn)
+.endc
+.end

@@ -1,0 +1,28 @@
+startup: power-up from 0 V with the resonator already on its orbit
+.include ../build/readout.spice
+.include lib/mems.spice
+.include lib/loads.spice
+
+* every ip node starts at 0 V (uic) and vdd ramps in 20 us
+vsup vsup 0 pwl(0 0 20u {vdd})
+rsup vsup vdd 1
+vbench vbench 0 pwl(0 0 20u {vdd})
+iref vbench iref 1u
+
+xmems inp inn 0 0 0 q mems x0=5u
+xdut vdd 0 iref inp inn tapp tapn sinp sinn clk readout
+xtap tapp tapn 0 tapload
+xclk clk vdd 0 clkload
+
+* the resonator's spring holds k x0 at t = 0
+.ic v(xmems.n3)=15m
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save tapp tapn clk
+tran 0.5u 25m 0 0.5u uic
+wrdata startup.dat v(tapp) v(tapn) v(clk)
+.endc
+.end

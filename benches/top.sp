@@ -1,0 +1,30 @@
+top: whole readout on the resonator at full scale
+.include ../build/readout.spice
+.include lib/mems.spice
+.include lib/loads.spice
+
+* supply through its bond wire resistance; iref from the bench's own supply
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vbench vbench 0 {vdd}
+iref vbench iref 1u
+
+xmems inp inn 0 0 0 q mems x0=5u
+xdut vdd 0 iref inp inn tapp tapn sinp sinn clk readout
+xtap tapp tapn 0 tapload
+xclk clk vdd 0 clkload
+
+* cf at this corner, read from a copy driven by a 1 V/ms ramp
+vcf cfa 0 pwl(0 0 6m 6)
+vcfm cfb 0 0
+xcf cfa cfb cfcopy
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save q tapp tapn sinp sinn clk vsup#branch vcfm#branch
+tran 0.25u 5.8m 0 0.25u
+wrdata top.dat v(q) v(tapp) v(tapn) v(sinp) v(sinn) v(clk) i(vsup) i(vcfm)
+.endc
+.end

@@ -1,0 +1,45 @@
+# third harmonic of the differential tap from a coherent record of 16 cycles
+source [file join [file dirname [info script]] wave.tcl]
+
+set f0 6000.0
+
+proc measure_hd3 {file {target 0.8}} {
+    global f0
+    set record [wave::read $file]
+    set time [wave::column $record time]
+    set tap {}
+    foreach p [wave::column $record v(tapp)] n [wave::column $record v(tapn)] {
+        lappend tap [expr {$p - $n}]
+    }
+    set t0 [expr {15 / $f0}]
+    set t1 [expr {31 / $f0}]
+    wave::covers $record $t1
+    set first [lindex [wave::fourier $time $tap $f0 $t0 $t1] 0]
+    set third [lindex [wave::fourier $time $tap [expr {3 * $f0}] $t0 $t1] 0]
+    if {$first <= 0} {
+        error "no fundamental at the tap"
+    }
+    if {abs($first / $target - 1) > 0.01} {
+        error "tap amplitude [format %.4f $first] V, not within 1% of $target V"
+    }
+    set hd3 [expr {$third > 0 ? 20 * log10($third / $first) : -300.0}]
+    return [dict create hd3_dbc $hd3 tap_pk_v $first]
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] == 1} {
+        set file [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set file [file join $env(SIGNOFF_DIR) hd3.dat]
+    } else {
+        puts stderr "usage: tclsh meas/hd3.tcl RECORD (or SIGNOFF_DIR set)"
+        exit 2
+    }
+    if {[catch {measure_hd3 $file} figures]} {
+        puts stderr "hd3: $figures"
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts "$name = [format %.6g $value]"
+    }
+}

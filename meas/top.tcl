@@ -1,0 +1,171 @@
+# figures of the top bench: tap, sine and clock over 20 resonator cycles
+source [file join [file dirname [info script]] wave.tcl]
+
+set f0 6000.0
+set period [expr {1 / $f0}]
+set qpeak_nominal 0.4
+
+proc in_window {times t0 t1} {
+    set result {}
+    foreach t $times {
+        if {$t >= $t0 && $t < $t1} {
+            lappend result $t
+        }
+    }
+    return $result
+}
+
+proc mean_over {time y t0 t1} {
+    lindex [lindex [wave::cycle_stats $time $y [list [list $t0 $t1]]] 0] 0
+}
+
+proc measure_top {file} {
+    global f0 period
+
+    set record [wave::read $file]
+    set time [wave::column $record time]
+    foreach {key name} {q v(q) tapp v(tapp) tapn v(tapn) sinp v(sinp) sinn v(sinn) clk v(clk)
+            supply vsup#branch cf vcfm#branch} {
+        set column($key) [wave::column $record $name]
+    }
+    set tap {}
+    set tapcm {}
+    foreach p $column(tapp) n $column(tapn) {
+        lappend tap [expr {$p - $n}]
+        lappend tapcm [expr {($p + $n) / 2}]
+    }
+    set sine {}
+    foreach p $column(sinp) n $column(sinn) {
+        lappend sine [expr {$p - $n}]
+    }
+    set clk $column(clk)
+    set vdd_half [expr {([tcl::mathfunc::max {*}$clk] + [tcl::mathfunc::min {*}$clk]) / 2}]
+
+    # measured cycles start at the sine's first rising crossing after cycle 14
+    set starts [wave::crossings $time $sine 0 rising [expr {14 * $period}]]
+    if {[llength $starts] < 1} {
+        error "the sine never rises through zero after cycle 14"
+    }
+    set first [lindex $starts 0]
+    set end [expr {$first + 20 * $period - $period / 4}]
+    wave::covers $record $end
+
+    set cf_pf [expr {[mean_over $time $column(cf) $first $end] / 1e3 * 1e12}]
+
+    set windows {}
+    for {set k 0} {$k < 20} {incr k} {
+        set t0 [expr {$first + ($k - 0.25) * $period}]
+        lappend windows [list $t0 [expr {$t0 + $period}]]
+    }
+    set tap_stats [wave::cycle_stats $time $tap $windows]
+    set sine_stats [wave::cycle_stats $time $sine $windows]
+    set q_stats [wave::cycle_stats $time $column(q) $windows]
+
+    set sine_rise [wave::crossings $time $sine 0 rising]
+    set sine_fall [wave::crossings $time $sine 0 falling]
+    set q_rise [wave::crossings $time $column(q) 0 rising]
+    set clk_rise [wave::crossings $time $clk $vdd_half rising]
+    set clk_fall [wave::crossings $time $clk $vdd_half falling]
+
+    set ok 0
+    set rise_delays {}
+    set fall_delays {}
+    set duties {}
+    set notes {}
+    foreach window $windows tap_cycle $tap_stats sine_cycle $sine_stats q_cycle $q_stats k [lsearch -all $windows *] {
+        lassign $window t0 t1
+        set reasons {}
+        set sr [in_window $sine_rise $t0 $t1]
+        set sf [in_window $sine_fall $t0 $t1]
+        set qr [in_window $q_rise $t0 $t1]
+        set cr [in_window $clk_rise $t0 $t1]
+        set cfl [in_window $clk_fall $t0 $t1]
+
+        # tap against 2q/cf at this corner
+        set expected [expr {2 * [lindex $q_cycle 1] / $cf_pf}]
+        set ratio [expr {[lindex $tap_cycle 1] / $expected}]
+        if {abs($ratio - 1) > 0.1} { lappend reasons "tap [format %.3f $ratio] of 2q/cf" }
+
+        if {![wave::settled $tap_cycle]} { lappend reasons "tap mean [format %.4f [lindex $tap_cycle 0]] v" }
+        if {![wave::settled $sine_cycle]} { lappend reasons "sine mean [format %.4f [lindex $sine_cycle 0]] v" }
+
+        if {[llength $sr] != 1 || [llength $sf] != 1 || [llength $qr] != 1} {
+            lappend reasons "sine or charge crossings: [llength $sr] rising, [llength $sf] falling, [llength $qr] charge"
+        } else {
+            set phase [expr {($qr - $sr) * 360 * $f0}]
+            if {abs($phase - 90) > 10} { lappend reasons "phase [format %.2f $phase]" }
+        }
+
+        if {[llength $cr] != 1 || [llength $cfl] != 1} {
+            lappend reasons "clock edges: [llength $cr] rising, [llength $cfl] falling"
+        } elseif {[llength $sr] == 1 && [llength $sf] == 1} {
+            set rise [expr {$cr - $sr}]
+            set fall [expr {$cfl - $sf}]
+            lappend rise_delays [expr {$rise * 1e6}]
+            lappend fall_delays [expr {$fall * 1e6}]
+            set next [in_window $clk_rise $t1 [expr {$t1 + $period}]]
+            set span [expr {[llength $next] == 1 ? $next - $cr : $period}]
+            lappend duties [expr {100 * ($cfl - $cr) / $span}]
+            if {abs($rise) > 5e-6 || abs($fall) > 5e-6} {
+                lappend reasons "clock edges [format %.2f [expr {$rise * 1e6}]] and [format %.2f [expr {$fall * 1e6}]] us off"
+            }
+        }
+        if {[llength $reasons] == 0} {
+            incr ok
+        } else {
+            lappend notes "cycle [expr {$k + 15}]: [join $reasons {, }]"
+        }
+    }
+
+    set figures [dict create cycles_ok $ok cf_pf $cf_pf]
+    lassign [wave::fourier $time $sine $f0 $first [expr {$first + 20 * $period}]] sine_amp sine_phase
+    lassign [wave::fourier $time $column(q) $f0 $first [expr {$first + 20 * $period}]] q_amp q_phase
+    set phase [expr {$sine_phase - $q_phase}]
+    while {$phase > 180} { set phase [expr {$phase - 360}] }
+    while {$phase <= -180} { set phase [expr {$phase + 360}] }
+    dict set figures phase_deg $phase
+    dict set figures sine_pk_v $sine_amp
+    dict set figures sine_dc_mv [expr {1e3 * [mean_over $time $sine $first [expr {$first + 20 * $period}]]}]
+    set cm_low Inf
+    set cm_high -Inf
+    foreach t $time value $tapcm {
+        if {$t >= $first && $t <= $end} {
+            set cm_low [expr {min($cm_low, $value)}]
+            set cm_high [expr {max($cm_high, $value)}]
+        }
+    }
+    dict set figures tap_cm_pp_mv [expr {1e3 * ($cm_high - $cm_low)}]
+    if {[llength $rise_delays] > 0} {
+        dict set figures delay_rise_us [wave::worst $rise_delays]
+        dict set figures delay_fall_us [wave::worst $fall_delays]
+        dict set figures duty_pct [wave::worst $duties 50.0]
+    }
+    dict set figures idd_ua [expr {-1e6 * [mean_over $time $column(supply) $first $end]}]
+    return [list $figures $notes]
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] == 1} {
+        set file [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set file [file join $env(SIGNOFF_DIR) top.dat]
+    } else {
+        puts stderr "usage: tclsh meas/top.tcl RECORD (or SIGNOFF_DIR set)"
+        exit 2
+    }
+    if {[catch {measure_top $file} result]} {
+        puts stderr "top: $result"
+        exit 1
+    }
+    lassign $result figures notes
+    foreach note $notes {
+        puts "note: $note"
+    }
+    dict for {name value} $figures {
+        puts "$name = [format %.6g $value]"
+    }
+    if {![dict exists $figures delay_rise_us]} {
+        puts stderr "top: no cycle had one rising and one falling clock edge, so delays and duty are not measured"
+        exit 1
+    }
+}

@@ -1,0 +1,122 @@
+# synthetic records in the layout that the benches write (wrdata, one time column)
+
+namespace eval synth {}
+
+proc synth::write {file names rows} {
+    set fh [open $file w]
+    puts $fh [join $names " "]
+    foreach row $rows {
+        puts $fh [join $row " "]
+    }
+    close $fh
+}
+
+# differential tone of amplitude amp (V) with a third harmonic hd3_db below it, around 0.8 V
+proc synth::tone {file amp hd3_db {cycles 32} {step 2e-6}} {
+    set f0 6000.0
+    set w [expr {2 * acos(-1) * $f0}]
+    set a3 [expr {$amp * pow(10, $hd3_db / 20.0)}]
+    set rows {}
+    set count [expr {int(round($cycles / $f0 / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        set d [expr {$amp * sin($w * $t) + $a3 * sin(3 * $w * $t + 0.7)}]
+        lappend rows [list $t [expr {0.8 + $d / 2}] [expr {0.8 - $d / 2}]]
+    }
+    write $file {time v(tapp) v(tapn)} $rows
+}
+
+# a top-bench record: charge q (pC), tap 2q/cf, sine leading q by lead degrees, a clock
+# whose edges sit rise and fall seconds after the sine's crossings (swap exchanges them),
+# an optional decaying offset on the tap, and a supply current of idd amperes
+proc synth::top {file args} {
+    array set option {-rise 0.0 -fall 0.0 -swap 0 -lead 90.0 -cf 1.0 -offset 0.0 -tau 1e-3
+        -idd 15e-6 -end 5.8e-3 -step 2e-6 -vdd 1.8}
+    array set option $args
+    set f0 6000.0
+    set w [expr {2 * acos(-1) * $f0}]
+    set lead [expr {$option(-lead) * acos(-1) / 180}]
+    set period [expr {1 / $f0}]
+
+    # sine = -0.8 sin(wt + lead - 90 deg); its rising zero crossings, then the clock edges
+    set phase0 [expr {$lead - acos(-1) / 2}]
+    set edges {}
+    for {set n 0} {$n < 40} {incr n} {
+        set rise [expr {((0.5 + $n) * 2 * acos(-1) - $phase0) / $w}]
+        set fall [expr {$rise - $period / 2}]
+        if {$option(-swap)} {
+            lappend edges [list [expr {$fall + $option(-rise)}] 1] [list [expr {$rise + $option(-fall)}] 0]
+        } else {
+            lappend edges [list [expr {$fall + $option(-fall)}] 0] [list [expr {$rise + $option(-rise)}] 1]
+        }
+    }
+    set edges [lsort -real -index 0 $edges]
+
+    # sample grid plus both ends of every clock edge (1 ns transitions)
+    set times {}
+    for {set t 0.0} {$t <= $option(-end) + 1e-12} {set t [expr {$t + $option(-step)}]} {
+        lappend times $t
+    }
+    foreach edge $edges {
+        set te [lindex $edge 0]
+        if {$te > 0 && $te < $option(-end)} {
+            lappend times [expr {$te - 0.5e-9}] [expr {$te + 0.5e-9}]
+        }
+    }
+    set times [lsort -real -unique $times]
+
+    set rows {}
+    set state [expr {[lindex $edges 0 1] ? 0 : 1}]
+    set next 0
+    foreach t $times {
+        while {$next < [llength $edges] && [lindex $edges $next 0] <= $t} {
+            set state [lindex $edges $next 1]
+            incr next
+        }
+        set q [expr {0.4 * cos($w * $t)}]
+        set tap [expr {2 * $q / $option(-cf) + $option(-offset) * exp(-$t / $option(-tau))}]
+        set sine [expr {-0.8 * sin($w * $t + $phase0)}]
+        set clk [expr {$state ? $option(-vdd) : 0.0}]
+        lappend rows [list $t $q [expr {0.8 + $tap / 2}] [expr {0.8 - $tap / 2}] \
+            [expr {0.8 + $sine / 2}] [expr {0.8 - $sine / 2}] $clk \
+            [expr {-$option(-idd)}] [expr {$option(-cf) * 1e-12 * 1e3}]]
+    }
+    write $file {time v(q) v(tapp) v(tapn) v(sinp) v(sinn) v(clk) vsup#branch vcfm#branch} $rows
+}
+
+# a power-up record: the clock runs 5% slow until tclock, then at 6 kHz; the tap's
+# amplitude approaches 0.8 V as 1 - exp(-t/tau)
+proc synth::startup {file tclock tau {end 0.025} {step 2e-6}} {
+    set f0 6000.0
+    set w [expr {2 * acos(-1) * $f0}]
+    set edges {}
+    set t 0.0
+    while {$t < $end} {
+        set period [expr {$t < $tclock ? 1.05 / $f0 : 1 / $f0}]
+        lappend edges [list $t 1] [list [expr {$t + $period / 2}] 0]
+        set t [expr {$t + $period}]
+    }
+    set times {}
+    for {set t 0.0} {$t <= $end + 1e-12} {set t [expr {$t + $step}]} {
+        lappend times $t
+    }
+    foreach edge $edges {
+        set te [lindex $edge 0]
+        if {$te > 1e-9 && $te < $end} {
+            lappend times [expr {$te - 0.5e-9}] [expr {$te + 0.5e-9}]
+        }
+    }
+    set times [lsort -real -unique $times]
+    set rows {}
+    set state 0
+    set next 0
+    foreach t $times {
+        while {$next < [llength $edges] && [lindex $edges $next 0] <= $t} {
+            set state [lindex $edges $next 1]
+            incr next
+        }
+        set tap [expr {0.8 * (1 - exp(-$t / $tau)) * sin($w * $t)}]
+        lappend rows [list $t [expr {0.8 + $tap / 2}] [expr {0.8 - $tap / 2}] [expr {$state ? 1.8 : 0.0}]]
+    }
+    write $file {time v(tapp) v(tapn) v(clk)} $rows
+}

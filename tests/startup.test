@@ -1,0 +1,37 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas startup.tcl]
+source [file join $root tests cases synth.tcl]
+
+test startup-tap-bound {a tap settling with a 2 ms time constant is within 5% after 3 tau} -setup {
+    set file [makeFile {} startup.dat]
+    synth::startup $file 1e-3 2e-3
+} -body {
+    set t [dict get [measure_startup $file] t_run_ms]
+    expr {$t > 5.8 && $t < 6.3}
+} -result 1
+
+test startup-clock-bound {a clock that runs slow until 9 ms sets the figure} -setup {
+    set file [makeFile {} startup.dat]
+    synth::startup $file 9e-3 0.5e-3
+} -body {
+    set t [dict get [measure_startup $file] t_run_ms]
+    expr {$t > 8.9 && $t < 9.4}
+} -result 1
+
+test startup-never {a clock that never reaches its period fails} -setup {
+    set file [makeFile {} startup.dat]
+    synth::startup $file 1.0 0.5e-3
+} -body {
+    measure_startup $file
+} -returnCodes error -match glob -result {*still off*}
+
+test startup-truncated {a record shorter than 25 ms fails} -setup {
+    set file [makeFile {} startup.dat]
+    synth::startup $file 1e-3 0.5e-3 0.02
+} -body {
+    measure_startup $file
+} -returnCodes error -match glob -result {*truncated*}
+
+cleanupTests
