@@ -25,7 +25,7 @@ proc measure_top {file} {
     set record [wave::read $file]
     set time [wave::column $record time]
     foreach {key name} {q v(q) tapp v(tapp) tapn v(tapn) sinp v(sinp) sinn v(sinn) clk v(clk)
-            supply vsup#branch cf vcfm#branch} {
+            supply i(vsup) cf i(vcfm)} {
         set column($key) [wave::column $record $name]
     }
     set tap {}
@@ -49,6 +49,13 @@ proc measure_top {file} {
     set first [lindex $starts 0]
     set end [expr {$first + 20 * $period - $period / 4}]
     wave::covers $record $end
+
+    # a failed operating point starts the resonator off its orbit
+    foreach stats [wave::cycle_stats $time $column(q) [list [list $first [expr {$first + $period}]] [list [expr {$end - $period}] $end]]] {
+        if {abs([lindex $stats 1] / $::qpeak_nominal - 1) > 0.02} {
+            error "charge amplitude [format %.4f [lindex $stats 1]] pC, not the full-scale $::qpeak_nominal pC: the resonator is off its orbit"
+        }
+    }
 
     set cf_pf [expr {[mean_over $time $column(cf) $first $end] / 1e3 * 1e12}]
 

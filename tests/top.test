@@ -52,4 +52,20 @@ test top-garbled {a garbled record fails} -body {
     measure_top [file join $root tests cases garbled.dat]
 } -returnCodes error -match glob -result {*garbled*}
 
+test top-off-orbit {a record whose charge is not at full scale is refused} -setup {
+    set file [makeFile {} top.dat]
+    synth::top $file
+    set fh [open $file]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    set fh [open $file w]
+    puts $fh [lindex $lines 0]
+    foreach line [lrange $lines 1 end] {
+        puts $fh [lreplace $line 1 1 [expr {0.6 * [lindex $line 1]}]]
+    }
+    close $fh
+} -body {
+    measure_top $file
+} -returnCodes error -match glob -result {*off its orbit*}
+
 cleanupTests

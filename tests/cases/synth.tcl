@@ -81,7 +81,7 @@ proc synth::top {file args} {
             [expr {0.8 + $sine / 2}] [expr {0.8 - $sine / 2}] $clk \
             [expr {-$option(-idd)}] [expr {$option(-cf) * 1e-12 * 1e3}]]
     }
-    write $file {time v(q) v(tapp) v(tapn) v(sinp) v(sinn) v(clk) vsup#branch vcfm#branch} $rows
+    write $file {time v(q) v(tapp) v(tapn) v(sinp) v(sinn) v(clk) i(vsup) i(vcfm)} $rows
 }
 
 # a power-up record: the clock runs 5% slow until tclock, then at 6 kHz; the tap's
