@@ -1,0 +1,78 @@
+.include pres.spice
+
+.subckt ota vdd vss inp inn outp outn senp senn vcm ib k=1
+
+* reference, 250 na sunk by the bias block
+xref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* tail, 14 x reference
+xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={98*k} l=4 ad={28.4*k} as={28.4*k} pd={196*k+0.58} ps={196*k+0.58}
+
+* input pair, lvt for headroom at ss_cold, large for 1/f
+xinp fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xinn fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* fold sinks, four units a side, long for low gm and 1/f
+xsinkp1 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={2.5*k} l=16 ad={0.73*k} as={0.73*k} pd={5*k+0.58} ps={5*k+0.58}
+xsinkp2 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={2.5*k} l=16 ad={0.73*k} as={0.73*k} pd={5*k+0.58} ps={5*k+0.58}
+xsinkp3 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={2.5*k} l=16 ad={0.73*k} as={0.73*k} pd={5*k+0.58} ps={5*k+0.58}
+xsinkp4 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={2.5*k} l=16 ad={0.73*k} as={0.73*k} pd={5*k+0.58} ps={5*k+0.58}
+xsinkn1 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={2.5*k} l=16 ad={0.73*k} as={0.73*k} pd={5*k+0.58} ps={5*k+0.58}
+xsinkn2 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={2.5*k} l=16 ad={0.73*k} as={0.73*k} pd={5*k+0.58} ps={5*k+0.58}
+xsinkn3 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={2.5*k} l=16 ad={0.73*k} as={0.73*k} pd={5*k+0.58} ps={5*k+0.58}
+xsinkn4 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={2.5*k} l=16 ad={0.73*k} as={0.73*k} pd={5*k+0.58} ps={5*k+0.58}
+
+* cmfb share of the fold sinks
+xtrimp fp cmd vss vss sky130_fd_pr__nfet_01v8 w={2*k} l=8 ad={0.58*k} as={0.58*k} pd={4*k+0.58} ps={4*k+0.58}
+xtrimn fn cmd vss vss sky130_fd_pr__nfet_01v8 w={2*k} l=8 ad={0.58*k} as={0.58*k} pd={4*k+0.58} ps={4*k+0.58}
+
+* nmos cascodes, weak inversion for swing
+xcasnp outp ncas fp vss sky130_fd_pr__nfet_01v8_lvt w={8*k} l=1 ad={2.32*k} as={2.32*k} pd={16*k+0.58} ps={16*k+0.58}
+xcasnn outn ncas fn vss sky130_fd_pr__nfet_01v8_lvt w={8*k} l=1 ad={2.32*k} as={2.32*k} pd={16*k+0.58} ps={16*k+0.58}
+
+* top sources, 1.6 x reference
+xtopp tp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={11.2*k} l=4 ad={3.25*k} as={3.25*k} pd={22.4*k+0.58} ps={22.4*k+0.58}
+xtopn tn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={11.2*k} l=4 ad={3.25*k} as={3.25*k} pd={22.4*k+0.58} ps={22.4*k+0.58}
+
+* pmos cascodes
+xcaspp outp pcas tp vdd sky130_fd_pr__pfet_01v8_lvt w={4*k} l=1 ad={1.16*k} as={1.16*k} pd={8*k+0.58} ps={8*k+0.58}
+xcaspn outn pcas tn vdd sky130_fd_pr__pfet_01v8_lvt w={4*k} l=1 ad={1.16*k} as={1.16*k} pd={8*k+0.58} ps={8*k+0.58}
+
+* sink bias, replica in the sinks' width bin so the ratio holds at corners
+xbp nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xbn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=16 ad=0.43 as=0.43 pd=3.52 ps=3.52
+
+* nmos cascode bias, std vt over lvt leaves 0.22 v on the sinks
+xncp ncas ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xncn ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pmos cascode bias, 0.2 v on the top sources
+xpcn pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpcp pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* cmfb sense, capacitive average, pseudo-resistors hold its dc
+xcsp senp cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsn senn cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xavp senp cms nbc vdd vss pres
+xavn senn cms nbc vdd vss pres
+
+* nanoamp line for the averaging pseudo-resistors
+xnbp nbc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnbn nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cmfb pair against vcm, lvt for headroom
+xcmt ct ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xcms vss cms ct ct sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmr cmd vcm ct ct sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmd cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* estimated wire load
+cwop outp vss 5f
+cwon outn vss 5f
+cwip inp vss 3f
+cwin inn vss 3f
+cwfp fp vss 3f
+cwfn fn vss 3f
+cwcm cms vss 2f
+
+.ends ota
