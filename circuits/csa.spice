@@ -1,4 +1,5 @@
 .include ota.spice
+.include pres.spice
 
 .subckt csa_loop vdd vss inp inn oop oon outp outn vcm ib nb
 

@@ -1,5 +1,3 @@
-.include pres.spice
-
 .subckt ota vdd vss inp inn outp outn senp senn vcm ib k=1
 
 * reference, 250 na sunk by the bias block
@@ -22,9 +20,11 @@ xsinkn2 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={2.5*k} l=16 ad={0.73*k} as={
 xsinkn3 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={2.5*k} l=16 ad={0.73*k} as={0.73*k} pd={5*k+0.58} ps={5*k+0.58}
 xsinkn4 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={2.5*k} l=16 ad={0.73*k} as={0.73*k} pd={5*k+0.58} ps={5*k+0.58}
 
-* cmfb share of the fold sinks
-xtrimp fp cmd vss vss sky130_fd_pr__nfet_01v8 w={2*k} l=8 ad={0.58*k} as={0.58*k} pd={4*k+0.58} ps={4*k+0.58}
-xtrimn fn cmd vss vss sky130_fd_pr__nfet_01v8 w={2*k} l=8 ad={0.58*k} as={0.58*k} pd={4*k+0.58} ps={4*k+0.58}
+* cmfb share of the fold sinks, two units a side, same width bin as its diode
+xtrimp1 fp cmd vss vss sky130_fd_pr__nfet_01v8 w={1.3*k} l=8 ad={0.38*k} as={0.38*k} pd={2.6*k+0.58} ps={2.6*k+0.58}
+xtrimp2 fp cmd vss vss sky130_fd_pr__nfet_01v8 w={1.3*k} l=8 ad={0.38*k} as={0.38*k} pd={2.6*k+0.58} ps={2.6*k+0.58}
+xtrimn1 fn cmd vss vss sky130_fd_pr__nfet_01v8 w={1.3*k} l=8 ad={0.38*k} as={0.38*k} pd={2.6*k+0.58} ps={2.6*k+0.58}
+xtrimn2 fn cmd vss vss sky130_fd_pr__nfet_01v8 w={1.3*k} l=8 ad={0.38*k} as={0.38*k} pd={2.6*k+0.58} ps={2.6*k+0.58}
 
 * nmos cascodes, weak inversion for swing
 xcasnp outp ncas fp vss sky130_fd_pr__nfet_01v8_lvt w={8*k} l=1 ad={2.32*k} as={2.32*k} pd={16*k+0.58} ps={16*k+0.58}
@@ -53,18 +53,18 @@ xpcp pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd
 * cmfb sense, capacitive average, pseudo-resistors hold its dc
 xcsp senp cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn senn cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xavp senp cms nbc vdd vss pres
-xavn senn cms nbc vdd vss pres
+xavp senp cms nbc vdd vss cmavg
+xavn senn cms nbc vdd vss cmavg
 
 * nanoamp line for the averaging pseudo-resistors
 xnbp nbc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnbn nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cmfb pair against vcm, lvt for headroom
-xcmt ct ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xcmt ct ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcms vss cms ct ct sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmr cmd vcm ct ct sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcmd cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xcmd cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire load
 cwop outp vss 5f
@@ -76,3 +76,23 @@ cwfn fn vss 3f
 cwcm cms vss 2f
 
 .ends ota
+
+.subckt cmavg a b nb vdd vss
+
+* pmos pseudo-resistor for the cmfb average, wells on their own ends
+xsera a g m a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xserb b h m b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrepa a g g a sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinka g nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cms may not source the replica current: follower and matched diode rebuild it at t
+xfol vss b s s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdfol t t s s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepb t h h t sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkb h nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref pn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd pn pn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xps1 s pn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xps2 s pn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends cmavg
