@@ -1,6 +1,5 @@
 csa input-referred noise, differential rotor source, hpf load
 .option num_threads=1 gmin=1e-15
-.include ../circuits/csa.spice
 
 vsup vdd 0 {vdd}
 vvcm vcm 0 {0.44*vdd}
