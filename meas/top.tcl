@@ -75,6 +75,7 @@ proc measure_top {file} {
     set clk_fall [wave::crossings $time $clk $vdd_half falling]
 
     set ok 0
+    set tap_errors {}
     set rise_delays {}
     set fall_delays {}
     set duties {}
@@ -91,6 +92,7 @@ proc measure_top {file} {
         # tap against 2q/cf at this corner
         set expected [expr {2 * [lindex $q_cycle 1] / $cf_pf}]
         set ratio [expr {[lindex $tap_cycle 1] / $expected}]
+        lappend tap_errors [expr {100 * ($ratio - 1)}]
         if {abs($ratio - 1) > 0.1} { lappend reasons "tap [format %.3f $ratio] of 2q/cf" }
 
         if {![wave::settled $tap_cycle]} { lappend reasons "tap mean [format %.4f [lindex $tap_cycle 0]] v" }
@@ -141,6 +143,7 @@ proc measure_top {file} {
             set cm_high [expr {max($cm_high, $value)}]
         }
     }
+    dict set figures tap_err_pct [wave::worst $tap_errors]
     dict set figures tap_cm_pp_mv [expr {1e3 * ($cm_high - $cm_low)}]
     if {[llength $rise_delays] > 0} {
         dict set figures delay_rise_us [wave::worst $rise_delays]
