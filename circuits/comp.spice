@@ -1,11 +1,12 @@
 .subckt comp vdd vss inp inn clk ib nb
 
 * input hpf, inverted lvt caps
-* lvt: vgs 0.5 v at the 1.62 v peak still gives 0.85 cox
+* lvt: vgs 0.55 to 0.64 v over the swing at ss_cold, 0.9 cox
 xcp inp hp inp inp sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcn inn hn inn inn sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* bleeders, 1/55 of the replica
+* bleeders, 1/55 of the replica: 36 pa, 4 na boosted
+* they clamp the peaks at vdd, and the 5 mv droop between peaks is the same on both sides
 * w 5: narrow devices carry 8x their share in subthreshold
 xbp hp y vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xbn hn y vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -22,15 +23,16 @@ xibd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 
 xbnp vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbcn vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long diode: 0.2 v of vsd for the fold sources
+* long diode: 0.24 v of vsd for the fold sources at ss_cold
 xbcd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair and tail, 250 na
+* input pair and tail, 0.5 ua
 xm1 fp hp tail vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm2 fn hn tail vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* fold sources, 375 na each
+* fold sources, 0.45 ua each
+* long: strong inversion cuts their share of the offset
 xm3 fp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm4 fn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -38,12 +40,12 @@ xm4 fn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=12 ad=2.32 as=2.32 pd=16.58 
 xm5 o1 vcp fp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6 out vcp fn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* mirror load
+* mirror load, 0.2 ua
 xm7 o1 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm8 out o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gain stage, 125 na
-* small gate: out slews with 125 na
+* small gate: out integrates a few na near the crossing
 xm9 g2 out vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm10 g2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
