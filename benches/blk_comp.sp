@@ -1,5 +1,4 @@
 comparator with bias: clock edges against the input's zero crossings, then power-up
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param f0=6k amp=0.4 voff=0.02 rsrc=20k
 .param v0={vdd} tramp=20u
