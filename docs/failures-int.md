@@ -46,3 +46,16 @@ the buffer's output common mode was 1.45 V at k=0.45 (125 nA reference) and
 0.98 V at k=0.5, against 0.79 V. It is 0.84 V at k=0.7, which the buffer now uses,
 at the cost of 0.35 uA over the integ budget. The hpf at k=0.55 sits 0.11 V above
 vcm. Not fixed here: it is the ota's cmfb range at low k.
+
+**Sine dc of 24 to 245 mV under mismatch at full scale (integ, scratch transient of
+blk_integ's stimulus, tt, seeds 1, 5, 8, 12).** The operating point under the same
+seeds gives at most 8.5 mV, so the servo itself holds; the error appears only with
+the 0.8 V swing. Cause: each sense pseudo-resistor saturates at its series
+devices' current within a few tens of millivolts, so at full scale it passes a
+square wave of about +-25 pA, and a mismatch between its two halves' saturation
+currents (random, 10 to 20 % for w=0.5 l=10 devices) can only be balanced by
+shifting the duty cycle, i.e. by a dc of the output proportional to the amplitude
+(about 30 mV for 10 %). Any current-domain error (sense halves, a mirror) behind a
+hard-limited sense behaves the same way. Not fixed in this cut: the sense must be
+linear over +-0.4 V (series elements each referred to its own midpoint, or a
+poly-degenerated pair), so that only voltage offsets reach the sine's dc.
