@@ -47,6 +47,15 @@ the buffer's output common mode was 1.45 V at k=0.45 (125 nA reference) and
 at the cost of 0.35 uA over the integ budget. The hpf at k=0.55 sits 0.11 V above
 vcm. Not fixed here: it is the ota's cmfb range at low k.
 
+**Sense pseudo-resistor 7 times stronger one way than the other (integ servo, tt,
+dc sweep of one element).** The m-side halves take their gate from a line built
+on a copy of vcm (follower plus diode). The diode carried the quarter-nb replica
+current while the follower carried 1.75 nb, so the copy sat 57 mV above vcm and
+the m-side half conducted about 5 times less than the driven half. Fix: one nb
+into the copy, follower w=6 and diode w=1.5 at l=4 (about 3 to 1 in current and
+size); the copy is within 3 mV of vcm at tt, ss_cold and ff_hot, and the two
+directions now differ by 10 %.
+
 **Sine dc of 24 to 245 mV under mismatch at full scale (integ, scratch transient of
 blk_integ's stimulus, tt, seeds 1, 5, 8, 12).** The operating point under the same
 seeds gives at most 8.5 mV, so the servo itself holds; the error appears only with
