@@ -31,8 +31,19 @@ echo "gain_vpc_ac = $&gain_vpc"
 alterparam x0fs = $&x0
 reset
 
-save tapp tapn
-tran 0.1u 5.2m 0 0.1u
+* the bootstrap's gate node against its pmos source from vdd (R2)
+save tapp tapn vdd xdut.xcsa.xloop.xresp.g xdut.xcsa.xloop.xresn.g xdut.xhpf.xloop.xresp.g xdut.xhpf.xloop.xresn.g
+tran 0.2u 5.2m 0 0.2u
+let hp = vecmin(v(vdd) - v(xdut.xhpf.xloop.xresp.g))
+let hn = vecmin(v(vdd) - v(xdut.xhpf.xloop.xresn.g))
+let head = (hp + hn - abs(hp - hn))/2
+let cp = vecmin(v(vdd) - v(xdut.xcsa.xloop.xresp.g))
+let cn = vecmin(v(vdd) - v(xdut.xcsa.xloop.xresn.g))
+let headc = (cp + cn - abs(cp - cn))/2
+let head_mv = 1e3*head
+let headc_mv = 1e3*headc
+echo "gate_headroom_hpf_mv = $&head_mv"
+echo "gate_headroom_csa_mv = $&headc_mv"
 linearize v(tapp) v(tapn)
 wrdata hd3.dat v(tapp) v(tapn)
 .endc

@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save tapp tapn clk
-tran 0.5u 25m 0 0.5u uic
+tran 1u 25m 0 1u uic
 wrdata startup.dat v(tapp) v(tapn) v(clk)
 .endc
 .end
