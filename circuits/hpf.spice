@@ -3,8 +3,8 @@
 
 .subckt hpf_loop vdd vss inp inn oop oon outp outn vcm ib nb
 
-* inverting: vgp feeds the ota's inn; k=0.55 keeps the cell at 3.45 ua
-xota vdd vss vgn vgp oop oon outp outn vcm ib ota k=0.55
+* inverting: vgp feeds the ota's inn; k=0.62 keeps the cell under 3.5 ua
+xota vdd vss vgn vgp oop oon outp outn vcm ib ota k=0.62
 
 * cin, 4 units of 250 ff a side
 xcip1 inp vgp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

@@ -1,43 +1,46 @@
 .subckt ota vdd vss inp inn outp outn senp senn vcm ib k=1
 
-* reference, 250 na sunk by the bias block
-xref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* reference, w=7/k: every branch mirrors from ib at k times the unit,
+* so the fold stays balanced at any k and on a shared line
+xref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={7/k} l=4 ad={2.03/k} as={2.03/k} pd={14/k+0.58} ps={14/k+0.58}
 
-* tail, 14 x reference
-xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={98*k} l=4 ad={28.4*k} as={28.4*k} pd={196*k+0.58} ps={196*k+0.58}
+* tail, 14 units
+xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=4 ad=28.4 as=28.4 pd=196.58 ps=196.58
 
 * input pair, lvt for headroom at ss_cold; short and wide for gm/id, 56 um2 for 1/f
 xinp fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xinn fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* fold sinks, four units a side, long for low gm and 1/f; vdsat 0.14 v leaves
-* 70 mv at ss_cold with the output at 0.32 v
-xsinkp1 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={3.1*k} l=20 ad={0.9*k} as={0.9*k} pd={6.2*k+0.58} ps={6.2*k+0.58}
-xsinkp2 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={3.1*k} l=20 ad={0.9*k} as={0.9*k} pd={6.2*k+0.58} ps={6.2*k+0.58}
-xsinkp3 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={3.1*k} l=20 ad={0.9*k} as={0.9*k} pd={6.2*k+0.58} ps={6.2*k+0.58}
-xsinkp4 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={3.1*k} l=20 ad={0.9*k} as={0.9*k} pd={6.2*k+0.58} ps={6.2*k+0.58}
-xsinkn1 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={3.1*k} l=20 ad={0.9*k} as={0.9*k} pd={6.2*k+0.58} ps={6.2*k+0.58}
-xsinkn2 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={3.1*k} l=20 ad={0.9*k} as={0.9*k} pd={6.2*k+0.58} ps={6.2*k+0.58}
-xsinkn3 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={3.1*k} l=20 ad={0.9*k} as={0.9*k} pd={6.2*k+0.58} ps={6.2*k+0.58}
-xsinkn4 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={3.1*k} l=20 ad={0.9*k} as={0.9*k} pd={6.2*k+0.58} ps={6.2*k+0.58}
+* fold sinks: half the tail plus the top source less the trim, about
+* 7 x xbn a side; long for low gm and 1/f
+xsinkp1 fp nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
+xsinkp2 fp nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
+xsinkp3 fp nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
+xsinkp4 fp nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
+xsinkn1 fn nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
+xsinkn2 fn nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
+xsinkn3 fn nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
+xsinkn4 fn nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
 
-* cmfb share of the fold sinks, 0.35 ua a side, same width bin as its diode
-xtrimp1 fp cmd vss vss sky130_fd_pr__nfet_01v8 w={1.95*k} l=12 ad={0.57*k} as={0.57*k} pd={3.9*k+0.58} ps={3.9*k+0.58}
-xtrimp2 fp cmd vss vss sky130_fd_pr__nfet_01v8 w={1.95*k} l=12 ad={0.57*k} as={0.57*k} pd={3.9*k+0.58} ps={3.9*k+0.58}
-xtrimn1 fn cmd vss vss sky130_fd_pr__nfet_01v8 w={1.95*k} l=12 ad={0.57*k} as={0.57*k} pd={3.9*k+0.58} ps={3.9*k+0.58}
-xtrimn2 fn cmd vss vss sky130_fd_pr__nfet_01v8 w={1.95*k} l=12 ad={0.57*k} as={0.57*k} pd={3.9*k+0.58} ps={3.9*k+0.58}
+* cmfb share of the fold, two copies of its diode a side: the cmfb
+* tail a side with the output at vcm; four copies cost 15 deg of cm margin
+xtrimp1 fp cmd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xtrimp2 fp cmd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xtrimn1 fn cmd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xtrimn2 fn cmd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * nmos cascodes, weak inversion for swing
-xcasnp outp ncas fp vss sky130_fd_pr__nfet_01v8_lvt w={8*k} l=1 ad={2.32*k} as={2.32*k} pd={16*k+0.58} ps={16*k+0.58}
-xcasnn outn ncas fn vss sky130_fd_pr__nfet_01v8_lvt w={8*k} l=1 ad={2.32*k} as={2.32*k} pd={16*k+0.58} ps={16*k+0.58}
+xcasnp outp ncas fp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcasnn outn ncas fn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* top sources, 1.6 x reference
-xtopp tp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={11.2*k} l=4 ad={3.25*k} as={3.25*k} pd={22.4*k+0.58} ps={22.4*k+0.58}
-xtopn tn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={11.2*k} l=4 ad={3.25*k} as={3.25*k} pd={22.4*k+0.58} ps={22.4*k+0.58}
+* top sources, 1.6 units: cascode gm against the input pair's short-channel
+* output conductance at the fold (one unit loses 8 % of loop gain)
+xtopp tp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=4 ad=3.25 as=3.25 pd=22.98 ps=22.98
+xtopn tn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=4 ad=3.25 as=3.25 pd=22.98 ps=22.98
 
 * pmos cascodes
-xcaspp outp pcas tp vdd sky130_fd_pr__pfet_01v8_lvt w={4*k} l=1 ad={1.16*k} as={1.16*k} pd={8*k+0.58} ps={8*k+0.58}
-xcaspn outn pcas tn vdd sky130_fd_pr__pfet_01v8_lvt w={4*k} l=1 ad={1.16*k} as={1.16*k} pd={8*k+0.58} ps={8*k+0.58}
+xcaspp outp pcas tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcaspn outn pcas tn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink bias, replica in the sinks' width bin so the ratio holds at corners
 xbp nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -85,12 +88,17 @@ cwcm cms vss 2f
 * about 1 gohm, so cms settles within 0.1 ms of power-up
 xsera a g m a sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xserb b h m b sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* driven half: replica diode on a, and cga carries g with the swing, so
+* the nanoamp replica need not slew and the element stays odd
 xrepa a g g a sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsinka g nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcga a g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* cms may not source the replica current: follower and matched diode rebuild it at t
+* cms may not source the replica current: follower and diode rebuild it at t;
+* w=4.3 takes out the follower's drain-voltage shift (t within 1 mv of b)
 xfol vss b s s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdfol t t s s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdfol t t s s sky130_fd_pr__pfet_01v8_lvt w=4.3 l=4 ad=1.25 as=1.25 pd=9.18 ps=9.18
 xrepb t h h t sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsinkb h nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xref pn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
