@@ -30,6 +30,9 @@ xbhap3 bhp bgp bap2 bufn sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 
 xbhbp3 bhp gm bbp2 bvgp sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xbhbp2 bbp2 gm bbp1 bvgp sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xbhbp1 bbp1 gm bvgp bvgp sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* equal caps across the halves, as in the servo's sense
+xbhcap bufn bhp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xbhcbp bhp bvgp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * buffer dc feedback, n side: driven half rides on bufp through bcgn,
 * virtual-ground half on the gm line; neither half injects current into bvgn
@@ -43,6 +46,8 @@ xbhan3 bhn bgn ban2 bufp sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 
 xbhbn3 bhn gm bbn2 bvgn sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xbhbn2 bbn2 gm bbn1 bvgn sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xbhbn1 bbn1 gm bvgn bvgn sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xbhcan bufp bhn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xbhcbn bhn bvgn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * r, 8 pieces of res_high_po so its distributed capacitance shows: 8 x 662 kohm;
 * w=0.35, the narrowest, has the least substrate capacitance for its value
@@ -83,8 +88,8 @@ xcn5 outn ivgn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcffp bufp ivgp sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
 xcffn bufn ivgn sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
 
-* dc servo: each output through a balanced pseudo-resistor into m, a lead-lag
-* network (rt, ct, and gm2's gate capacitance), then gm2 into the virtual grounds
+* dc servo: each output through a balanced pseudo-resistor into m, held by ct,
+* then gm2 into the virtual grounds
 
 * nanoamp line in
 xnbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,9 +119,10 @@ xsinkp2 sp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 p
 xcgp outp gp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xhap hp gp outp outp sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xhbp hp gm mp mp sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* rt, p side: zero of the lead-lag
-xrtp xp gm mp mp sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* equal caps across the halves: each half sees half the swing, mirror halves
+* then shift hp by equal and opposite dc, whatever their saturation currents
+xhcap outp hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xhcbp hp mp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * sense pseudo-resistor, n side: driven half rides on outn through cgn
 xrepn gn gn outn outn sky130_fd_pr__pfet_01v8_lvt w=42 l=10 ad=12.2 as=12.2 pd=84.6 ps=84.6
@@ -125,14 +131,14 @@ xsinkn2 sn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 p
 xcgn outn gn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xhan hn gn outn outn sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xhbn hn gm mn mn sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xhcan outn hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xhcbn hn mn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* rt, n side: zero of the lead-lag
-xrtn xn gm mn mn sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ct, 3 units of 0.5 pf across the x nodes: the servo zero with rt
-xct1 xp xn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
-xct2 xp xn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
-xct3 xp xn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
+* ct, 3 units of 0.5 pf across the m nodes: 0.7 % of the swing passes the
+* half caps, 0.3 degree of lead at 6 khz
+xct1 mp mn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
+xct2 mp mn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
+xct3 mp mn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
 
 * gm2: about 16 na tail, 0.7 of 1/r; 64 um2 devices for about 2 mv of pair offset
 xg2t tg ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=6 ad=0.24 as=0.24 pd=2.26 ps=2.26
