@@ -68,3 +68,17 @@ shifting the duty cycle, i.e. by a dc of the output proportional to the amplitud
 hard-limited sense behaves the same way. Not fixed in this cut: the sense must be
 linear over +-0.4 V (series elements each referred to its own midpoint, or a
 poly-degenerated pair), so that only voltage offsets reach the sine's dc.
+
+**Sine dc of 24 to 245 mV under mismatch at full scale, second cut (integ, blk_integ,
+tt, seeds 1 to 8, scratch runs with MC_MM_SWITCH=1).** Cause as above, in two places:
+the servo's sense pseudo-resistors and the buffer's dc feedback have the same two-half
+structure, and both passed a square wave whose duty cycle follows the halves'
+mismatch. Fix: two equal capacitors across the two halves of each element (4.5 um
+units), so each half sees half the swing whatever its current; the driven half,
+referred to its top end, and the other half, referred to its bottom end, are mirror
+images and shift the middle node by equal and opposite dc, so their saturation
+currents drop out. ct now sits on the m nodes (rt removed) and holds the feed-through
+of the half capacitors to 0.7 %. Seeds 1 and 5 went from 220 and -241 mV to -3.8 and
+-2.1 mV (steady from 8 to 29 ms); seeds 1 to 8 give -5.1 to 21.1 mV. Open: seed 2
+(21.1 mV), and the sine amplitude fell 4 % (0.77 to 0.73 to 0.74 V) because the
+buffer's half capacitors add about 22 fF to its Cf; the buffer's Cin needs the same.
