@@ -3,7 +3,7 @@
 .subckt integ_loop vdd vss inp inn boop boon bufp bufn oop oon outp outn vcm ib nb
 
 * input buffer: capacitive, unity, crossed so that buf follows in;
-* k=0.7 because the cmfb drifts 0.2 v off vcm below k=0.6 on a 125 na reference
+* both otas share the ib line in proportion to k
 xbuf vdd vss bvgp bvgn boop boon bufp bufn vcm ib ota k=0.7
 
 * buffer cin = cf, 2 units a side: unity gain, 0.5 pf on the tap
@@ -11,6 +11,9 @@ xbcip1 inp bvgp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xbcip2 inp bvgp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xbcin1 inn bvgn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xbcin2 inn bvgn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* 21.6 ff a side, the series pair that the bleed puts across cf
+xbcip3 inp bvgp sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.14
+xbcin3 inn bvgn sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.14
 
 * buffer cf, 2 units a side, to the opposite output
 xbcfp1 bufn bvgp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
