@@ -1,0 +1,205 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix. Scratch runs named here were
+made outside the sign-off configuration; their decks are not kept.
+
+## Whole readout
+
+**Sine dc and clock edges under mismatch (top bench, tt, 20 fixed seeds, `signoff sim
+signoff/readout.toml top --corner tt --samples 20` on the first integration).** The sine's
+differential dc spread from -369 to +156 mV, so 18 of 20 seeds put a clock edge more than 1 us
+from the sine's zero crossing (-15.8 to +16.2 us), and duty_mm missed on 9 seeds (46.3 to
+51.9 %). Without mismatch every row at tt was met. The cause was in the integrator's servo and
+buffer bleed (below): their two-half pseudo-resistors saturate at full swing, so a mismatch of
+the halves shows as a dc in proportion to the amplitude. Fix: equal capacitors across the halves.
+
+**Resonator off its orbit after a failed operating point (top bench with ideal stand-in blocks,
+tt).** ngspice turned the failed operating point into a transient one, which ramped the static
+force, so the charge was 0.23 pC instead of 0.4 pC. The top measurement now refuses a record
+whose charge amplitude is more than 2% off full scale (test top-off-orbit).
+
+## Charge amplifier, OTA and pseudo-resistor
+
+**Fold sinks and CMFB trim in different width bins (csa operating point, tt, ss_cold, ff_hot).**
+The first OTA mirrored the fold sinks (W = 10 um) from a replica of W = 0.68 um. The two widths fall in
+different model bins, and the sink current came out 14 % above the ratio at tt and moved by a further
+9 % between ss_cold and ff_hot, beyond the CMFB's trim range: the outputs latched at 0.13 V or at the
+top rail. The sinks are now four units a side and the CMFB trim two units a side, each in the width
+bin of its replica, and the trim current holds within about 10 % over the three corners.
+
+**PMOS lvt pseudo-resistor below 20 Gohm at ff_hot (pres dc sweep, ff_hot 70 C).** With replica and
+series devices both pfet_01v8_lvt, the series devices leak about 10 pA at zero gate drive at ff_hot,
+and the resistance fell to 2.5 Gohm against 55 Gohm at tt. No replica size fixes it, because the
+replica cannot hold the gate above its source. The pseudo-resistor now uses nfet_01v8_lvt, whose
+threshold moves far less with corner: 57 to 62 Gohm at ss_cold, tt and ff_hot with 2 nA on nb.
+
+**Virtual ground loaded by the b-side replica (csa operating point, tt).** A replica diode hung
+directly from b drew its 2 nA from the virtual ground, which a pseudo-resistor of tens of Gohm cannot
+supply, and the inputs fell to 0 V. The b side now rebuilds b at a low-impedance node t through a
+follower and a matched diode, and the replica hangs from t.
+
+**Gate noise of the pseudo-resistor coupled into the virtual ground (noise bench, tt).** With the
+PMOS version, the b half's well sat on b, and the noise of its gate node h (the nanoamp replica,
+about 0.5 uV/rtHz) reached b through the gate-to-well capacitance: 259 nV/rtHz at the input, more than
+the whole budget. After the move to NMOS the follower that rebuilds b still coupled its source noise
+back through its own gate capacitance (47 nV/rtHz); shrinking the follower pair to W = 0.5 um,
+L = 2 um brought the pseudo-resistors' share to 12 nV/rtHz.
+
+**Simulator gmin swamps the pseudo-resistor (csa operating point, all corners).** ngspice puts
+GMIN = 1e-12 S across every junction. At 0.8 V that is 0.8 pA out of each NMOS pseudo-resistor node,
+as large as the element's own current: the virtual ground sat 330 mV below the outputs and, with a
+pres in the CMFB average, the output common mode reached 1.54 V at ss_cold. The CMFB average now uses
+its own PMOS element (cmavg) whose wells sit on its own ends, so the output common mode does not
+depend on gmin. The CSA benches set gmin = 1e-15; with the default the CSA still works, but its input
+common mode sits some 0.3 V low and the pseudo-resistor conducts asymmetrically.
+
+**CMFB average too slow at power-up (power-up transient, tt and ss_cold).** With a 55 Gohm element in
+the CMFB average, the sense node was pulled up by the CMFB pair's gate capacitance as vdd rose and
+took milliseconds to return, leaving the outputs 125 mV (tt) and 157 mV (ss_cold) below vcm. The
+averaging element is now about 1 Gohm, and the outputs reach vcm within 0.2 ms.
+
+## OTA common mode and gain, second cut
+
+**Output common mode off vcm at low k (scratch OTA deck with resistive feedback, tt).** At k=0.55
+on a 250 nA line the outputs sat 92 mV above vcm (the HPF's tap at 0.897 V); at full swing in a dc
+sweep 170 mV. k scaled the widths of the signal branches but not the reference, the bias branches
+or the CMFB tail, and the narrow scaled devices (trims at W=1.07, sinks at W=1.7) left their
+width bins, so the fold needed 198 of the CMFB's 250 nA and its pair sat 92 mV off balance. Now
+every signal device keeps its size and the reference is W=7/k, so every branch, the CMFB and the
+cascode biases scale together, and two OTAs on one line share it by their k. The trims are copies
+of the CMFB diode, and the sinks are sized so that the CMFB sits near its centre.
+
+**CMFB average shifted by the full swing (6 kHz transient, 0.8 V differential, ff_hot).** The
+average node sat 16 mV below the true mean of the outputs (8 mV at tt). The element's two halves
+saturate at currents set by their gate replicas, and the copy of cms that feeds the b-side replica
+sat 2.4 to 3.2 mV low, which unbalances the halves by about 7 %; a full swing then moves the
+balance point. Making both halves use a follower copy made it worse (+31 mV), because the a-side
+follower lags the swing. The b-side diode is now W=4.3 against the follower's 4; the error is
+within 5 mV at tt, ss_cold and ff_hot.
+
+**More CMFB gain cost common-mode margin (pm_hpf, tt).** Four trim copies a side halved the
+common-mode error but cut the CM phase margin to 51 deg. Two copies a side again: 72 deg.
+
+**Smaller output branch lost loop gain (pm_hpf, tt).** With the top sources at one unit instead
+of 1.6, the HPF loop gain at 6 kHz fell from 79 to 73: the cascode's 1/gm rose against the
+output conductance of the short (L=0.35) input pair at the fold node. A longer pair (W=120
+L=0.5) did not help (77). The top sources are back at 1.6 units.
+
+## HPF stage and integrator
+
+**Integrator railed in its first full-scale transient (integ, scratch deck, tt).**
+The stimulus was a cosine switched on at t = 0, so the operating point was taken
+with the inputs at their peak and the buffer's input capacitors charged to it. At
+t = 0 the buffer saw a 0.8 V step, the dc current through R exceeded what the
+servo can supply, and the integrator stayed at the rail. Fix: the stimulus rises
+as a raised cosine over 10 cycles, as in the top bench, and the integrator's
+input is a cosine so that its integral starts with zero mean (benches/blk_integ.sp).
+
+**Sense pseudo-resistor did not track its bias over temperature (integ servo, ff_hot).**
+The first sense element used lvt devices of w=0.42 l=4.4 against a replica of
+w=4 l=0.5. Its small-signal value was 5.4 Gohm at tt but 0.47 Gohm at ff_hot,
+70 C, which moved the servo's poles by a factor of 11 and gave 5 degrees of lead
+at 6 kHz in a small-signal run. Cause: the replica and the series devices were in
+different length and width bins. Fix: series devices w=0.5 l=10 and replicas
+w=42 l=10 at a quarter of the nb current (stacked sinks); the spread is now
+0.95 to 10 Gohm over ss_cold, tt and ff_hot.
+
+**Servo offset gain too low (integ, tt, 12 mismatch seeds, operating point).**
+With a 8 nA gm2 tail the sine's dc was 2.7 times the offset across R, and
+reached 13 mV differential on 12 seeds. Fix: gm2 tail 16 nA; the same seeds now
+give at most 8.4 mV.
+
+**Buffer and integrator phase margins fell to 47 to 52 degrees with the revised ota
+(pm_buf, pm_int, ss_cold at 0 C).** The lead that cancelled the loops' lag came
+from a resistor in series with each feedback capacitor (92 kohm with C, 313 kohm
+with the buffer's Cf). With the ota's larger input pair (about 0.5 pF) each made a
+feedback pole at 1/(2 pi Rz Cin) between 0.5 and 3 MHz, at the loops' crossover.
+Fix: both resistors removed; one capacitor across R (107 fF a side) supplies the
+lead outside both loops. Margins are now 63 degrees or more.
+
+**Buffer output dc of up to 1 V under mismatch (integ, tt, 20 seeds, operating point).**
+The buffer's dc feedback was the shared pres. Its current does not cross zero
+within +-0.3 V even without mismatch, and under mismatch its injected replica and
+follower currents leave an error larger than its series devices' saturation
+current, so the buffer's output dc spread over +-1 V and the integrator railed on
+14 of 20 seeds. Fix: the buffer has its own bleed whose two halves inject no
+current into the virtual ground (driven half referred to the output by a replica,
+other half on the vcm-referred gate line); 12 seeds now give at most 8.4 mV of
+sine dc. The hpf still uses pres as specified and shows the same problem
+(hpf output dc -0.68 to +1.17 V on 10 seeds); it is left to the pres.
+
+**Ota common-mode accuracy at low k (integ buffer, hpf, tt).** With the revised ota
+the buffer's output common mode was 1.45 V at k=0.45 (125 nA reference) and
+0.98 V at k=0.5, against 0.79 V. It is 0.84 V at k=0.7, which the buffer now uses,
+at the cost of 0.35 uA over the integ budget. The hpf at k=0.55 sits 0.11 V above
+vcm. Not fixed here: it is the ota's cmfb range at low k.
+
+**Sense pseudo-resistor 7 times stronger one way than the other (integ servo, tt,
+dc sweep of one element).** The m-side halves take their gate from a line built
+on a copy of vcm (follower plus diode). The diode carried the quarter-nb replica
+current while the follower carried 1.75 nb, so the copy sat 57 mV above vcm and
+the m-side half conducted about 5 times less than the driven half. Fix: one nb
+into the copy, follower w=6 and diode w=1.5 at l=4 (about 3 to 1 in current and
+size); the copy is within 3 mV of vcm at tt, ss_cold and ff_hot, and the two
+directions now differ by 10 %.
+
+**Sine dc of 24 to 245 mV under mismatch at full scale (integ, scratch transient of
+blk_integ's stimulus, tt, seeds 1, 5, 8, 12).** The operating point under the same
+seeds gives at most 8.5 mV, so the servo itself holds; the error appears only with
+the 0.8 V swing. Cause: each sense pseudo-resistor saturates at its series
+devices' current within a few tens of millivolts, so at full scale it passes a
+square wave of about +-25 pA, and a mismatch between its two halves' saturation
+currents (random, 10 to 20 % for w=0.5 l=10 devices) can only be balanced by
+shifting the duty cycle, i.e. by a dc of the output proportional to the amplitude
+(about 30 mV for 10 %). Any current-domain error (sense halves, a mirror) behind a
+hard-limited sense behaves the same way. Not fixed in this cut: the sense must be
+linear over +-0.4 V (series elements each referred to its own midpoint, or a
+poly-degenerated pair), so that only voltage offsets reach the sine's dc.
+
+**Sine dc of 24 to 245 mV under mismatch at full scale, second cut (integ, blk_integ,
+tt, seeds 1 to 8, scratch runs with MC_MM_SWITCH=1).** Cause as above, in two places:
+the servo's sense pseudo-resistors and the buffer's dc feedback have the same two-half
+structure, and both passed a square wave whose duty cycle follows the halves'
+mismatch. Fix: two equal capacitors across the two halves of each element (4.5 um
+units), so each half sees half the swing whatever its current; the driven half,
+referred to its top end, and the other half, referred to its bottom end, are mirror
+images and shift the middle node by equal and opposite dc, so their saturation
+currents drop out. ct now sits on the m nodes (rt removed) and holds the feed-through
+of the half capacitors to 0.7 %. Seeds 1 and 5 went from 220 and -241 mV to -3.8 and
+-2.1 mV (steady from 8 to 29 ms); seeds 1 to 8 give -5.1 to 21.1 mV. Open: seed 2
+(21.1 mV), and the sine amplitude fell 4 % (0.77 to 0.73 to 0.74 V) because the
+buffer's half capacitors add about 22 fF to its Cf; the buffer's Cin needs the same.
+
+## Bias and clock comparator
+
+**Bias did not start (blk_bias, power-up, tt).** After the 20 us supply ramp the iref node rose
+far above the supply and the nb and ib lines stayed off for about 10 us, until leakage tipped
+the circuit over. The cascode gate vcn was made from the PMOS rail, and that rail was fed
+through a sink cascoded by vcn itself, so all-off was a stable state. The rail's sink is now a
+plain mirror unit driven by iref alone, so vcn follows as soon as iref flows.
+
+**nb lines five times too large (blk_bias, op, tt).** A single W=2 L=16 device on the iref gate
+was meant to give a quarter of the 250 nA unit and gave 80 %, so the nb lines carried 12.8 nA.
+Long SKY130 devices have a lower threshold than the L=4 units (halo implants), so a ratio of
+lengths does not hold. The nanoamp sink is now eight L=4 units in series, and the rail's diode
+was widened to W=80 to land at 2.2 nA at every corner.
+
+**Bleeder current eight times its share (scratch sweep of the replica ratio, all corners).**
+A W=0.5 L=4 bleeder against a W=50 L=4 replica carried 1/6 instead of 1/100 of the replica's
+current in weak inversion (narrow-width effect). The bleeders are now W=5 L=20, which gives the
+intended 1/55 within 10 % at tt, ss_cold and ff_hot, normal and boosted.
+
+**Clock offset under mismatch (blk_comp steady-state part, tt, 10 fixed seeds).** Edge delays
+spread from -0.45 to +0.55 us and duty from 49.6 to 50.6 %. Input-referred offset was about
+5 mV sigma, most of it from the weak-inversion fold sources and the W=1 L=1 mirror, whose
+current errors reach the input multiplied by their current over the pair's. Enlarging the mirror
+to W=4 L=4 cut the spread but raised the nominal fall delay to 0.55 us, because the output node
+integrates only a few nA near the crossing and its capacitance sets the delay. The fold sources
+are now long devices in strong inversion (W=8 L=12), the tail is 0.5 uA and the mirror W=2 L=2.
+The same 10 seeds give delays of -0.14 to +0.32 us and duty of 49.80 to 50.01 %.
+
+**Schmitt crowbar during the boost (blk_bias power-up, tt).** While the timer node crossed the
+thresholds the supply current rose by 2.8 uA for about 0.4 ms. The Schmitt devices were W=0.42
+L=4. They are now L=16, which keeps the excess under 0.75 uA, and the boost width is unchanged
+within 5 %.
+
