@@ -1,6 +1,9 @@
 package require tcltest
 namespace import tcltest::*
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+set root [file dirname [file dirname [file normalize [info script]]]]
+# records made by the tests go to build/, which git ignores
+file mkdir [file join $root build tcltest]
+configure -testdir [file join $root tests] -tmpdir [file join $root build tcltest] -singleproc 1 {*}$argv
 # a failed test must fail the run
 proc tcltest::cleanupTestsHook {} {
     variable numTests

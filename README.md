@@ -39,7 +39,45 @@ differential one.
 
 ## Results
 
-RESULTS
+All figures are from the schematic (no block is drawn yet), from `signoff run signoff/readout.toml`
+on commit 3e799d4, at the corners tt, ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), each at
+0, 27 and 70 C where a row asks, and with 20 or 30 fixed mismatch seeds at tt. Rows from
+phase_mm down are the project's own. The rows still missed are listed in signoff/pending with
+their reasons.
+
+| row | limit | worst | unit | where | range | status |
+|---|---|---|---|---|---|---|
+| function_tt | at least 20 | 20 | cycles | tt | 20 to 20 | met on the schematic |
+| function | at least 20 | 20 | cycles | tt temp=0 | 20 to 20 | met on the schematic |
+| gain_cf | at least -2, at most 2 | -1.0257 | % | ff_hot | -1.0257 to -0.48808 | met on the schematic |
+| gain_cf_mm | at least -2, at most 2 | -0.69185 | % | tt sample 30 | -0.69185 to -0.48718 | met on the schematic |
+| gain_abs | at least 1.96, at most 2.04 | 1.9885 | V/pC | tt | 1.9885 to 1.9885 | met on the schematic |
+| phase | at least 87, at most 93 | 88.42 | deg | ss_cold temp=70 | 88.42 to 89.155 | met on the schematic |
+| hd3 | at most -60 | -74.109 | dBc | ff_hot | -88.069 to -74.109 | met on the schematic |
+| hd3_stretch | at most -70 | -74.109 | dBc | ff_hot | -88.069 to -74.109 | met on the schematic (stretch) |
+| noise | at most 120 | 112.76 | nV/rtHz | ff_hot | 98.433 to 112.76 | met on the schematic |
+| noise_stretch | at most 80 | 112.76 | nV/rtHz | ff_hot | 98.433 to 112.76 | missed on the schematic (stretch) |
+| delay_rise | at least -1, at most 1 | 0.21272 | us | ss_cold temp=70 | -0.085521 to 0.21272 | met on the schematic |
+| delay_fall | at least -1, at most 1 | 0.34885 | us | tt temp=27 | 0.16944 to 0.34885 | met on the schematic |
+| duty | at least 48.5, at most 51.5 | 50.155 | % | ss_cold temp=0 | 50.084 to 50.155 | met on the schematic |
+| duty_mm | at least 48.5, at most 51.5 | 47.607 | % | tt sample 15 | 47.607 to 50.902 | missed on the schematic |
+| pm_csa_dm | at least 55 | 83.265 | deg | ss_cold temp=0 | 83.265 to 84.414 | met |
+| pm_csa_cm | at least 55 | 71.08 | deg | ff_hot temp=70 | 71.08 to 72.434 | met |
+| pm_hpf_dm | at least 55 | 87.234 | deg | ff_hot temp=70 | 87.234 to 89.283 | met on the schematic |
+| pm_hpf_cm | at least 55 | 70.917 | deg | ff_hot temp=70 | 70.917 to 74.161 | met on the schematic |
+| pm_buf_dm | at least 55 | 62.638 | deg | ff_hot temp=0 | 62.638 to 68.369 | met on the schematic |
+| pm_buf_cm | at least 55 | 68.696 | deg | ff_hot temp=70 | 68.696 to 71.131 | met on the schematic |
+| pm_int_dm | at least 55 | 56.452 | deg | ff_hot temp=0 | 56.452 to 59.029 | met on the schematic |
+| pm_int_cm | at least 55 | 72.303 | deg | ss_cold temp=70 | 72.303 to 74.793 | met on the schematic |
+| startup | at most 20 | 12.255 | ms | ss_cold | 9.4185 to 12.255 | met on the schematic |
+| idd | at most 20 | 14.983 | uA | tt | 14.983 to 14.983 | met on the schematic |
+| model_gain | at least -0.2, at most 0.2 |  | dB |  |  | not measured |
+| phase_mm | at least 87, at most 93 | 88.734 | deg | tt sample 4 | 88.734 to 89.152 | met on the schematic |
+| delay_rise_mm | at least -1, at most 1 | -6.7119 | us | tt sample 15 | -6.7119 to 1.9972 | missed on the schematic |
+| delay_fall_mm | at least -1, at most 1 | 7.1444 | us | tt sample 15 | -1.6694 to 7.1444 | missed on the schematic |
+| sine_dc_mm | at least -20, at most 20 | -151.78 | mV | tt sample 15 | -151.78 to 42.283 | missed on the schematic |
+| tap_cm_mm | at most 50 | 28.52 | mV | tt sample 1 | 1.3972 to 28.52 | met on the schematic |
+| tap_amp_mm | at least -2, at most 2 | -0.64754 | % | tt sample 18 | -0.64754 to -0.36789 | met on the schematic |
 
 ## Use
 
