@@ -27,19 +27,5 @@ proc measure_hd3 {file {target 0.8}} {
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] == 1} {
-        set file [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set file [file join $env(SIGNOFF_DIR) hd3.dat]
-    } else {
-        puts stderr "usage: tclsh meas/hd3.tcl RECORD (or SIGNOFF_DIR set)"
-        exit 2
-    }
-    if {[catch {measure_hd3 $file} figures]} {
-        puts stderr "hd3: $figures"
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts "$name = [format %.6g $value]"
-    }
+    wave::post hd3 measure_hd3
 }

@@ -61,19 +61,5 @@ proc measure_startup {file} {
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] == 1} {
-        set file [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set file [file join $env(SIGNOFF_DIR) startup.dat]
-    } else {
-        puts stderr "usage: tclsh meas/startup.tcl RECORD (or SIGNOFF_DIR set)"
-        exit 2
-    }
-    if {[catch {measure_startup $file} figures]} {
-        puts stderr "startup: $figures"
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts "$name = [format %.6g $value]"
-    }
+    wave::post startup measure_startup
 }

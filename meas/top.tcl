@@ -151,31 +151,10 @@ proc measure_top {file} {
         dict set figures duty_pct [wave::worst $duties 50.0]
     }
     dict set figures idd_ua [expr {-1e6 * [mean_over $time $column(supply) $first $end]}]
-    return [list $figures $notes]
+    dict set figures notes $notes
+    return $figures
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] == 1} {
-        set file [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set file [file join $env(SIGNOFF_DIR) top.dat]
-    } else {
-        puts stderr "usage: tclsh meas/top.tcl RECORD (or SIGNOFF_DIR set)"
-        exit 2
-    }
-    if {[catch {measure_top $file} result]} {
-        puts stderr "top: $result"
-        exit 1
-    }
-    lassign $result figures notes
-    foreach note $notes {
-        puts "note: $note"
-    }
-    dict for {name value} $figures {
-        puts "$name = [format %.6g $value]"
-    }
-    if {![dict exists $figures delay_rise_us]} {
-        puts stderr "top: no cycle had one rising and one falling clock edge, so delays and duty are not measured"
-        exit 1
-    }
+    wave::post top measure_top {delay_rise_us delay_fall_us duty_pct}
 }

@@ -192,3 +192,37 @@ proc wave::settled {stats} {
     lassign $stats mean amplitude
     expr {abs($mean) <= 0.01 * $amplitude}
 }
+
+# entry point of a bench's post: measure the record named on the command line or the bench's
+# record in SIGNOFF_DIR, print notes and "name = value" lines, and fail where a figure that
+# must be there is missing
+proc wave::post {bench measure {required {}}} {
+    global argv env
+    if {[llength $argv] == 1} {
+        set file [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set file [file join $env(SIGNOFF_DIR) $bench.dat]
+    } else {
+        puts stderr "usage: tclsh meas/$bench.tcl RECORD (or SIGNOFF_DIR set)"
+        exit 2
+    }
+    if {[catch {$measure $file} figures]} {
+        puts stderr "$bench: $figures"
+        exit 1
+    }
+    if {[dict exists $figures notes]} {
+        foreach note [dict get $figures notes] {
+            puts "note: $note"
+        }
+        dict unset figures notes
+    }
+    dict for {name value} $figures {
+        puts "$name = [format %.6g $value]"
+    }
+    foreach name $required {
+        if {![dict exists $figures $name]} {
+            puts stderr "$bench: no $name: no measured cycle had one rising and one falling clock edge"
+            exit 1
+        }
+    }
+}

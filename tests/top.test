@@ -7,7 +7,7 @@ source [file join $root tests cases synth.tcl]
 proc top_figures {args} {
     set file [makeFile {} top.dat]
     synth::top $file {*}$args
-    lindex [measure_top $file] 0
+    measure_top $file
 }
 
 proc near {value expected tolerance} {
