@@ -203,3 +203,17 @@ thresholds the supply current rose by 2.8 uA for about 0.4 ms. The Schmitt devic
 L=4. They are now L=16, which keeps the excess under 0.75 uA, and the boost width is unchanged
 within 5 %.
 
+
+**Sine dc drifting through the measured window under mismatch, third attempt, not taken into
+this cut (top bench, tt, 27 C, scratch re-runs of sign-off seed 15's deck with seeds 15, 4 and
+11, run by plain ngspice outside signoff's settings, so their draws differ from the sign-off
+run's).** The per-cycle means of seed 15 in the sign-off run fall from -46 to -229 mV between
+cycles 15 and 34. The servo loop was found to be nearly undamped: its sense pole (a Gohm element
+into ct, 1.5 pF a side) sits far below the loop's crossover, so it rings at about 90 Hz with a
+decay of tens of ms, and each change of the sense's rectification during the 10-cycle rise
+restarts the ringing. Trial fix: ct cut to one unit and 50 fF from each output straight to its m
+node, a zero that damps the loop. Result on the three scratch seeds: +19.2 mV (still rising),
+-6.8 mV and +16.1 mV, but the 5 % feed-through added about 2 degrees of lead (phase 91.0 to 91.2
+against 89.0), seed 15's rising edge was 1.01 us late, and neither the corners nor the 20
+sign-off seeds were run. The change stays out until it is checked there; the sense elements
+still rectify at full swing, and a chain of 8 or more balanced elements is the next step.
