@@ -206,7 +206,7 @@ within 5 %.
 
 **Sine dc drifting through the measured window under mismatch, third attempt, not taken into
 this cut (top bench, tt, 27 C, scratch re-runs of sign-off seed 15's deck with seeds 15, 4 and
-11, run by plain ngspice outside signoff's settings, so their draws differ from the sign-off
+11, run by plain ngspice outside signoff, whose draws did not reproduce the sign-off
 run's).** The per-cycle means of seed 15 in the sign-off run fall from -46 to -229 mV between
 cycles 15 and 34. The servo loop was found to be nearly undamped: its sense pole (a Gohm element
 into ct, 1.5 pF a side) sits far below the loop's crossover, so it rings at about 90 Hz with a
