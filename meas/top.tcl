@@ -41,8 +41,11 @@ proc measure_top {file} {
     set clk $column(clk)
     set vdd_half [expr {([tcl::mathfunc::max {*}$clk] + [tcl::mathfunc::min {*}$clk]) / 2}]
 
+    set sine_rise [wave::crossings $time $sine 0 rising]
+    set sine_fall [wave::crossings $time $sine 0 falling]
+
     # measured cycles start at the sine's first rising crossing after cycle 14
-    set starts [wave::crossings $time $sine 0 rising [expr {14 * $period}]]
+    set starts [in_window $sine_rise [expr {14 * $period}] Inf]
     if {[llength $starts] < 1} {
         error "the sine never rises through zero after cycle 14"
     }
@@ -68,8 +71,6 @@ proc measure_top {file} {
     set sine_stats [wave::cycle_stats $time $sine $windows]
     set q_stats [wave::cycle_stats $time $column(q) $windows]
 
-    set sine_rise [wave::crossings $time $sine 0 rising]
-    set sine_fall [wave::crossings $time $sine 0 falling]
     set q_rise [wave::crossings $time $column(q) 0 rising]
     set clk_rise [wave::crossings $time $clk $vdd_half rising]
     set clk_fall [wave::crossings $time $clk $vdd_half falling]

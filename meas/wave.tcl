@@ -1,8 +1,6 @@
 # reading ngspice wrdata records and measuring them
 
-namespace eval wave {
-    namespace export read column crossings fourier worst cycle_means
-}
+namespace eval wave {}
 
 # a record written by wrdata with wr_singlescale and wr_vecnames
 proc wave::read {file} {
@@ -90,29 +88,29 @@ proc wave::crossings {time y level direction {from -Inf} {to Inf}} {
 }
 
 # complex fourier coefficient of y at frequency f over [t0, t1], trapezoidal on the
-# record's own (uneven) time points; returns the peak amplitude and phase in degrees
+# record's own (uneven) time points with both ends interpolated; returns the peak
+# amplitude and phase in degrees
 proc wave::fourier {time y f t0 t1} {
     set w [expr {2 * acos(-1) * $f}]
     set re 0.0
     set im 0.0
-    set previous {}
+    set points [list [list $t0 [at $time $y $t0]]]
     foreach t $time value $y {
-        if {$t < $t0 || $t > $t1} {
-            set previous [list $t $value]
-            continue
+        if {$t > $t0 && $t < $t1} {
+            lappend points [list $t $value]
         }
+    }
+    lappend points [list $t1 [at $time $y $t1]]
+    set previous {}
+    foreach point $points {
+        lassign $point t value
         if {$previous ne {}} {
             lassign $previous tp vp
-            if {$tp < $t0} {
-                # start exactly at t0
-                set vp [expr {$vp + ($value - $vp) * ($t0 - $tp) / ($t - $tp)}]
-                set tp $t0
-            }
             set dt [expr {$t - $tp}]
             set re [expr {$re + 0.5 * $dt * ($vp * cos($w * $tp) + $value * cos($w * $t))}]
             set im [expr {$im - 0.5 * $dt * ($vp * sin($w * $tp) + $value * sin($w * $t))}]
         }
-        set previous [list $t $value]
+        set previous $point
     }
     set span [expr {$t1 - $t0}]
     set re [expr {2 * $re / $span}]
@@ -221,7 +219,7 @@ proc wave::post {bench measure {required {}}} {
     }
     foreach name $required {
         if {![dict exists $figures $name]} {
-            puts stderr "$bench: no $name: no measured cycle had one rising and one falling clock edge"
+            puts stderr "$bench: no $name was measured"
             exit 1
         }
     }

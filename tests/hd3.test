@@ -12,6 +12,13 @@ test hd3-known {a tone with a third harmonic 63 dB down reads within 0.5 dB} -se
     expr {abs($hd3 + 63) < 0.5}
 } -result 1
 
+test hd3-pure-tone {a tone with no harmonic reads far below any limit, its window ends off the grid} -setup {
+    set file [makeFile {} pure.dat]
+    synth::tone $file 0.8 -200
+} -body {
+    expr {[dict get [measure_hd3 $file] hd3_dbc] < -110}
+} -result 1
+
 test hd3-factor-two {twice the harmonic reads 6 dB higher, so a factor of 2 is caught} -setup {
     set one [makeFile {} one.dat]
     set two [makeFile {} two.dat]

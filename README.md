@@ -42,8 +42,11 @@ differential one.
 All figures are from the schematic (no block is drawn yet), from `signoff run signoff/readout.toml`
 on commit 3e799d4, at the corners tt, ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), each at
 0, 27 and 70 C where a row asks, and with 20 or 30 fixed mismatch seeds at tt. Rows from
-phase_mm down are the project's own. The rows still missed are listed in signoff/pending with
-their reasons.
+phase_mm down are the project's own. The design has not changed since that commit. The hd3 rows
+were measured again from that run's records by meas/hd3.tcl after its Fourier window was made to
+end exactly on the last coherent cycle (before, it stopped at the last sample and read the third
+harmonic up to 4 dB low). The rows still missed are listed in signoff/pending with their
+reasons.
 
 | row | limit | worst | unit | where | range | status |
 |---|---|---|---|---|---|---|
@@ -53,8 +56,8 @@ their reasons.
 | gain_cf_mm | at least -2, at most 2 | -0.69185 | % | tt sample 30 | -0.69185 to -0.48718 | met on the schematic |
 | gain_abs | at least 1.96, at most 2.04 | 1.9885 | V/pC | tt | 1.9885 to 1.9885 | met on the schematic |
 | phase | at least 87, at most 93 | 88.42 | deg | ss_cold temp=70 | 88.42 to 89.155 | met on the schematic |
-| hd3 | at most -60 | -74.109 | dBc | ff_hot | -88.069 to -74.109 | met on the schematic |
-| hd3_stretch | at most -70 | -74.109 | dBc | ff_hot | -88.069 to -74.109 | met on the schematic (stretch) |
+| hd3 | at most -60 | -72.183 | dBc | ff_hot | -90.849 to -72.183 | met on the schematic |
+| hd3_stretch | at most -70 | -72.183 | dBc | ff_hot | -90.849 to -72.183 | met on the schematic (stretch) |
 | noise | at most 120 | 112.76 | nV/rtHz | ff_hot | 98.433 to 112.76 | met on the schematic |
 | noise_stretch | at most 80 | 112.76 | nV/rtHz | ff_hot | 98.433 to 112.76 | missed on the schematic (stretch) |
 | delay_rise | at least -1, at most 1 | 0.21272 | us | ss_cold temp=70 | -0.085521 to 0.21272 | met on the schematic |

@@ -217,3 +217,9 @@ node, a zero that damps the loop. Result on the three scratch seeds: +19.2 mV (s
 against 89.0), seed 15's rising edge was 1.01 us late, and neither the corners nor the 20
 sign-off seeds were run. The change stays out until it is checked there; the sense elements
 still rectify at full swing, and a chain of 8 or more balanced elements is the next step.
+
+**Third harmonic read low (meas/hd3.tcl on the hd3 records of the first whole run).** The Fourier
+sum stopped at the last sample before the window's end but was divided by the whole window, so a
+pure tone on a 2 us grid read -104 dBc and the bench's tap read up to 4 dB too low (ff_hot -74.1
+instead of -72.2 dBc). The window's end is now interpolated like its start; the pure tone reads
+-118 dBc (test hd3-pure-tone).

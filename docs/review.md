@@ -7,7 +7,7 @@ commit named in the README's results section, unless a row names another run.
 | finding | covered by | status |
 |---|---|---|
 | R1 integrator leak rectifies or saturates | phase (transient, 9 PVT points), phase_mm (20 seeds) | met at 9 PVT points (88.4 to 89.2 deg) and under mismatch (phase_mm 88.7 to 89.2 deg); the servo that replaced the leak still lets the sine's dc drift under mismatch (S1) |
-| R2 bootstrap gate leaves its source's compliance | hd3 at every corner; hd3 prints gate_headroom_csa_mv and gate_headroom_hpf_mv | met: hd3 -88.1 to -74.1 dBc over the corners; the gate headroom figures are printed by the hd3 bench |
+| R2 bootstrap gate leaves its source's compliance | hd3 at every corner; hd3 prints gate_headroom_csa_mv and gate_headroom_hpf_mv | met: hd3 -90.8 to -72.2 dBc over the corners; the gate headroom figures are printed by the hd3 bench |
 | R3 standard-Vt pairs without headroom at ss_cold | every row at ss_cold; headroom table from a named run | every row met at ss_cold at 0, 27 and 70 C; the headroom table is pending (headroom_table) |
 | R4 top bench starts off the orbit | settle check in meas/top.tcl; tests top-decaying-offset, settled-decaying-offset, top-off-orbit | met: every measured cycle at the 9 PVT points passed the settle check |
 | R5 tap judged against a fixed 2 V/pC | Cf simulated in the top and chain decks; function at ss_cold and ff_hot; test top-tap-corner-cf | met: function 20 of 20 cycles at ss_cold and ff_hot, each judged against its corner's Cf |
