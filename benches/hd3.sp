@@ -32,13 +32,13 @@ alterparam x0fs = $&x0
 reset
 
 * the bootstrap's gate node against its pmos source from vdd (R2)
-save tapp tapn vdd xdut.xcsa.xloop.xresp.g xdut.xcsa.xloop.xresn.g xdut.xhpf.xloop.xresp.g xdut.xhpf.xloop.xresn.g
+save tapp tapn vdd xdut.xcsa.xresp.g xdut.xcsa.xresn.g xdut.xhpf.xloop.xresp.g xdut.xhpf.xloop.xresn.g
 tran 0.2u 5.2m 0 0.2u
 let hp = vecmin(v(vdd) - v(xdut.xhpf.xloop.xresp.g))
 let hn = vecmin(v(vdd) - v(xdut.xhpf.xloop.xresn.g))
 let head = (hp + hn - abs(hp - hn))/2
-let cp = vecmin(v(vdd) - v(xdut.xcsa.xloop.xresp.g))
-let cn = vecmin(v(vdd) - v(xdut.xcsa.xloop.xresn.g))
+let cp = vecmin(v(vdd) - v(xdut.xcsa.xresp.g))
+let cn = vecmin(v(vdd) - v(xdut.xcsa.xresn.g))
 let headc = (cp + cn - abs(cp - cn))/2
 let head_mv = 1e3*head
 let headc_mv = 1e3*headc

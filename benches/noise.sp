@@ -18,7 +18,7 @@ cpadn inn 0 1p
 cloadp outp vcm 1p
 cloadn outn vcm 1p
 
-xdut vdd 0 inp inn outp outn vcm ib nb csa
+xdut vdd 0 inp inn outp outn outp outn vcm ib nb csa
 
 .control
 set noaskquit
@@ -41,33 +41,33 @@ let tops = 0
 let bias = 0
 let cmfb = 0
 foreach d xinp xinn
-  let pair = pair + onoise.m.xdut.xloop.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt^2
+  let pair = pair + onoise.m.xdut.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt^2
 end
 foreach d xsinkp1 xsinkp2 xsinkp3 xsinkp4 xsinkn1 xsinkn2 xsinkn3 xsinkn4
-  let sinks = sinks + onoise.m.xdut.xloop.xota.{$d}.msky130_fd_pr__nfet_01v8^2
+  let sinks = sinks + onoise.m.xdut.xota.{$d}.msky130_fd_pr__nfet_01v8^2
 end
 foreach d xtrimp1 xtrimp2 xtrimn1 xtrimn2
-  let trims = trims + onoise.m.xdut.xloop.xota.{$d}.msky130_fd_pr__nfet_01v8^2
+  let trims = trims + onoise.m.xdut.xota.{$d}.msky130_fd_pr__nfet_01v8^2
 end
 foreach d xcasnp xcasnn
-  let casc = casc + onoise.m.xdut.xloop.xota.{$d}.msky130_fd_pr__nfet_01v8_lvt^2
+  let casc = casc + onoise.m.xdut.xota.{$d}.msky130_fd_pr__nfet_01v8_lvt^2
 end
 foreach d xcaspp xcaspn
-  let casc = casc + onoise.m.xdut.xloop.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt^2
+  let casc = casc + onoise.m.xdut.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt^2
 end
 foreach d xtopp xtopn
-  let tops = tops + onoise.m.xdut.xloop.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt^2
+  let tops = tops + onoise.m.xdut.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt^2
 end
 foreach d xref xtail xbp xncp xpcp xnbp
-  let bias = bias + onoise.m.xdut.xloop.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt^2
+  let bias = bias + onoise.m.xdut.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt^2
 end
 foreach d xbn xncn xpcn xnbn
-  let bias = bias + onoise.m.xdut.xloop.xota.{$d}.msky130_fd_pr__nfet_01v8^2
+  let bias = bias + onoise.m.xdut.xota.{$d}.msky130_fd_pr__nfet_01v8^2
 end
 foreach d xcmt xcms xcmr
-  let cmfb = cmfb + onoise.m.xdut.xloop.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt^2
+  let cmfb = cmfb + onoise.m.xdut.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt^2
 end
-let cmfb = cmfb + onoise.m.xdut.xloop.xota.xcmd.msky130_fd_pr__nfet_01v8^2
+let cmfb = cmfb + onoise.m.xdut.xota.xcmd.msky130_fd_pr__nfet_01v8^2
 let rest = onoise_spectrum^2-pair-sinks-trims-casc-tops-bias-cmfb
 let pair_nv = 1e9*sqrt(pair)/gain
 let sinks_nv = 1e9*sqrt(sinks)/gain

@@ -18,7 +18,7 @@ vrot rotor 0 0
 cloadp outp vcm 1p
 cloadn outn vcm 1p
 
-xdut vdd 0 inp inn oop oon outp outn vcm ib nb csa_loop
+xdut vdd 0 inp inn oop oon outp outn vcm ib nb csa
 
 * probes between the ota outputs and the feedback nodes
 vprp oop outp dc 0 ac 0

@@ -1,10 +1,13 @@
 .include ota.spice
 .include pres.spice
 
-.subckt csa_loop vdd vss inp inn oop oon outp outn vcm ib nb
+* oop and oon are the ota's outputs, apart from outp and outn (feedback, cmfb
+* sense and load) so that a stability bench can open the loop; the level
+* above ties each to its output
+.subckt csa vdd vss inp inn oop oon outp outn vcm ib nb
 
 * inverting: inp feeds the ota's inn
-xota vdd vss inn inp oop oon outp outn vcm ib ota
+xota vdd vss inn inp oop oon outp outn vcm ib ota_core
 
 * cf, 4 units of 250 ff a side
 xcfp1 outp inp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -22,14 +25,11 @@ xresn outn inn nb vdd vss pres
 
 * nanoamp line in, 1:1 to each pres sink
 xnbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire load
-cwip inp vss 5f
-cwin inn vss 5f
-cwop outp vss 5f
-cwon outn vss 5f
 
-.ends csa_loop
+* estimated wire load, with the ota's own
+cwip inp vss 8f
+cwin inn vss 8f
+cwop outp vss 10f
+cwon outn vss 10f
 
-.subckt csa vdd vss inp inn outp outn vcm ib nb
-xloop vdd vss inp inn outp outn outp outn vcm ib nb csa_loop
 .ends csa

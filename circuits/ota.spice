@@ -1,4 +1,4 @@
-.subckt ota vdd vss inp inn outp outn senp senn vcm ib k=1
+.subckt ota_core vdd vss inp inn outp outn senp senn vcm ib k=1
 
 * reference, w=7/k: every branch mirrors from ib at k times the unit,
 * so the fold stays balanced at any k and on a shared line
@@ -71,15 +71,16 @@ xcms vss cms ct ct sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xcmr cmd vcm ct ct sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmd cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
+.ends ota_core
+
+* the ota of a stage not drawn yet: the core with its estimated wire loads
+.subckt ota vdd vss inp inn outp outn senp senn vcm ib k=1
+xcore vdd vss inp inn outp outn senp senn vcm ib ota_core k={k}
 * estimated wire load
 cwop outp vss 5f
 cwon outn vss 5f
 cwip inp vss 3f
 cwin inn vss 3f
-cwfp fp vss 3f
-cwfn fn vss 3f
-cwcm cms vss 2f
-
 .ends ota
 
 .subckt cmavg a b nb vdd vss

@@ -24,6 +24,8 @@ C {lab_pin.sym} -80 60 0 0 {name=l15 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -80 80 0 0 {name=l16 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 80 20 2 0 {name=l17 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 80 40 2 0 {name=l18 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 80 60 2 0 {name=l47 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 80 80 2 0 {name=l48 sig_type=std_logic lab=qn}
 C {lab_pin.sym} -80 100 0 0 {name=l19 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -80 120 0 0 {name=l20 sig_type=std_logic lab=ib_csa}
 C {lab_pin.sym} -80 140 0 0 {name=l21 sig_type=std_logic lab=nb_csa}
