@@ -4,7 +4,7 @@ Design review of the plan
 The plan was reviewed twice by reading and hand calculation, before and after its first
 revision. Each finding below names the case that fails, how bad it is, the fix taken and the
 test or run that covers it. The second review's cases (S1 to S4) were then checked by
-simulation on the first transistor cut, and all four held (docs/failures.md has the runs).
+simulation on the first transistor cut, and all four held (doc/failures.md has the runs).
 
 .. list-table::
    :header-rows: 1

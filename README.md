@@ -106,5 +106,4 @@ through PDK_ROOT.
 | meas/ | Tcl measurements that the benches run after simulation |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files; cases/ holds the inputs made here |
-| docs/ | design notes, the review table, the failures met |
-| doc/ | the design review of the plan |
+| doc/ | design notes, the design review, the review table, the failures met |
