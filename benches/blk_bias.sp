@@ -1,4 +1,5 @@
 bias alone: line currents into block-like loads, vcm, then the power-up boost
+.option num_threads=1
 
 .param v0={vdd} tramp=20u vpin=0.35
 .csparam vdd={vdd}

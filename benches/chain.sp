@@ -1,4 +1,5 @@
 chain: charge to tap and sine at 6 kHz, small signal, whole readout
+.option num_threads=1
 .include ../build/readout.spice
 .include lib/mems.spice
 .include lib/loads.spice

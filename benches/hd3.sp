@@ -1,4 +1,5 @@
 hd3: third harmonic at the tap, 0.8 V peak differential
+.option num_threads=1
 .include ../build/readout.spice
 .include lib/mems.spice
 .include lib/loads.spice

@@ -1,106 +1,37 @@
-pm_int: miller integrator, differential and common-mode loop gain by tian's method
+pm_int: miller integrator loop gain, differential and common mode, in the readout
 .option num_threads=1
-.include circuits/integ.spice
+.include lib/mems.spice
+.include lib/loads.spice
+.include ../circuits/integ.spice
 
-vdd vdd 0 {vdd}
-vcm vcm 0 {0.44*vdd}
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vbench vbench 0 {vdd}
+iref vbench iref 1u
+xbias vdd 0 iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp bias
 
-* bias lines as the bias block delivers them
-iibh ibh 0 250n
-inbh vdd nbh 2n
-iibi ibi 0 250n
-inbi vdd nbi 2n
+* csa and hpf ahead of it
+xmems inp inn 0 0 0 q mems x0=5u
+xcsa vdd 0 inp inn qp qn qp qn vcm ib_csa nb_csa csa
+xhpf vdd 0 qp qn tapp tapn vcm ib_hpf nb_hpf hpf
+xtap tapp tapn 0 tapload
 
-* source: the hpf stage, fed from the csa's output impedance
-vsrc src 0 {0.44*vdd}
-rsp src cap 20k
-rsn src can 20k
-csp cap 0 1p
-csn can 0 1p
-xhpf vdd 0 cap can tapp tapn vcm ibh nbh hpf
-ctapp tapp 0 1p
-ctapn tapn 0 1p
-
-* integrator cell with the integrator ota's outputs split from its output node
-xdut vdd 0 tapp tapn bufp bufn bufp bufn oop oon outp outn vcm ibi nbi integ_loop
+* integrator with its ota outputs split from the sine nodes
+xdut vdd 0 tapp tapn bufp bufn bufp bufn oop oon outp outn vcm ib_int nb_int integ_loop
 vtp outp oop dc 0 ac 0
 vtn outn oon dc 0 ac 0
 itp 0 outp dc 0 ac 0
 itn 0 outn dc 0 ac 0
 
-* load: the comparator's input
-csinp outp 0 0.5p
-csinn outn 0 0.5p
+* the comparator on the sine
+xcomp vdd 0 outp outn clk ib_cmp nb_cmp comp
+xclk clk vdd 0 clkload
+cw1 qp 0 10f
+cw2 qn 0 10f
+cw3 tapp 0 10f
+cw4 tapn 0 10f
+cw5 outp 0 10f
+cw6 outn 0 10f
 
-.control
-set noaskquit
-op
-let vop = v(outp)
-let von = v(outn)
-echo "op: outp $&vop outn $&von"
-
-* differential: voltage, then current injection, n side in antiphase
-alter @vtp[acmag] = 1
-alter @vtn[acmag] = 1
-alter @vtn[acphase] = 180
-ac dec 20 1 1g
-let vx = v(outp) - v(outn)
-let vy = v(oop) - v(oon)
-let tvd = -vy/vx
-alter @vtp[acmag] = 0
-alter @vtn[acmag] = 0
-alter @itp[acmag] = 1
-alter @itn[acmag] = 1
-alter @itn[acphase] = 180
-ac dec 20 1 1g
-let iy = i(vtn) - i(vtp)
-let tid = -iy/(iy + 2)
-
-* common mode: both sides in phase
-alter @itp[acmag] = 0
-alter @itn[acmag] = 0
-alter @itn[acphase] = 0
-alter @vtp[acmag] = 1
-alter @vtn[acmag] = 1
-alter @vtn[acphase] = 0
-ac dec 20 1 1g
-let vx = v(outp) + v(outn)
-let vy = v(oop) + v(oon)
-let tvc = -vy/vx
-alter @vtp[acmag] = 0
-alter @vtn[acmag] = 0
-alter @itp[acmag] = 1
-alter @itn[acmag] = 1
-ac dec 20 1 1g
-let iy = -(i(vtp) + i(vtn))/2
-let tic = -iy/(iy + 1)
-
-* middlebrook: t = (tv ti - 1)/(tv + ti + 2)
-let td = (ac1.tvd*ac2.tid - 1)/(ac1.tvd + ac2.tid + 2)
-let tc = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
-let magd = mag(td)
-let magc = mag(tc)
-let phd = 180 + 180/pi*cph(td)
-let phc = 180 + 180/pi*cph(tc)
-meas ac t6k find magd at=6k
-
-let fd = -1
-let fc = -1
-meas ac fd when magd=1 fall=last
-meas ac fc when magc=1 fall=last
-if fd <= 0
-  echo "error: differential loop gain has no unity crossing"
-  quit 1
-end
-if fc <= 0
-  echo "error: common-mode loop gain has no unity crossing"
-  quit 1
-end
-meas ac dm find phd at=fd
-meas ac cm find phc at=fc
-echo "dm_deg = $&dm"
-echo "cm_deg = $&cm"
-echo "dm_hz = $&fd"
-echo "cm_hz = $&fc"
-.endc
+.include lib/tian.spice
 .end

@@ -1,4 +1,5 @@
 startup: power-up from 0 V with the resonator already on its orbit
+.option num_threads=1
 .include ../build/readout.spice
 .include lib/mems.spice
 .include lib/loads.spice
@@ -14,6 +15,11 @@ xdut vdd 0 iref inp inn tapp tapn sinp sinn clk readout
 xtap tapp tapn 0 tapload
 xclk clk vdd 0 clkload
 
+* cf at this corner, read from a copy driven by a 1 V/ms ramp
+vcf cfa 0 pwl(0 0 25m 25)
+vcfm cfb 0 0
+xcf cfa cfb cfcopy
+
 * the resonator's spring holds k x0 at t = 0
 .ic v(xmems.n3)=15m
 
@@ -21,8 +27,8 @@ xclk clk vdd 0 clkload
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save tapp tapn clk
+save q tapp tapn clk vcfm#branch
 tran 1u 25m 0 1u uic
-wrdata startup.dat v(tapp) v(tapn) v(clk)
+wrdata startup.dat v(q) v(tapp) v(tapn) v(clk) i(vcfm)
 .endc
 .end

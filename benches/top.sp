@@ -1,4 +1,5 @@
 top: whole readout on the resonator at full scale
+.option num_threads=1
 .include ../build/readout.spice
 .include lib/mems.spice
 .include lib/loads.spice
@@ -24,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save q tapp tapn sinp sinn clk vsup#branch vcfm#branch
-tran 0.25u 5.8m 0 0.25u
+tran 0.5u 5.8m 0 0.5u
 wrdata top.dat v(q) v(tapp) v(tapn) v(sinp) v(sinn) v(clk) i(vsup) i(vcfm)
 .endc
 .end

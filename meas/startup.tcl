@@ -31,6 +31,9 @@ proc measure_startup {file} {
     if {$clock_ok > [lindex $edges end-10]} {
         error "clock period still off by more than 1% at [format %.2f [expr {$clock_ok * 1e3}]] ms"
     }
+    if {$tend - [lindex $edges end] > 1.5 * $period} {
+        error "clock stops at [format %.2f [expr {[lindex $edges end] * 1e3}]] ms, before the record ends"
+    }
 
     # tap: cycle amplitudes against the mean of the last five cycles
     set windows {}
@@ -49,6 +52,14 @@ proc measure_startup {file} {
             error "tap still moving over the last five cycles"
         }
     }
+    # the settled tap against 2q/cf, as in the top bench's cycles
+    set q_amplitude [lindex [lindex [wave::cycle_stats $time [wave::column $record v(q)] [lrange $windows end-4 end]] end] 1]
+    set cf_pf [expr {[lindex [wave::column $record i(vcfm)] end] / 1e3 * 1e12}]
+    set expected [expr {2 * $q_amplitude / $cf_pf}]
+    if {abs($final / $expected - 1) > 0.1} {
+        error "tap settles at [format %.4f $final] V, not within 10% of 2q/cf = [format %.4f $expected] V"
+    }
+
     set tap_ok 0.0
     foreach amplitude $amplitudes window $windows {
         if {abs($amplitude / $final - 1) > 0.05} {
@@ -57,7 +68,7 @@ proc measure_startup {file} {
     }
     set t_run [expr {max($clock_ok, $tap_ok)}]
     return [dict create t_run_ms [expr {$t_run * 1e3}] t_clock_ms [expr {$clock_ok * 1e3}] \
-        t_tap_ms [expr {$tap_ok * 1e3}] tap_final_v $final]
+        t_tap_ms [expr {$tap_ok * 1e3}] tap_final_v $final tap_err_pct [expr {100 * ($final / $expected - 1)}]]
 }
 
 if {[info script] eq $argv0} {

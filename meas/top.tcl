@@ -71,7 +71,18 @@ proc measure_top {file} {
     set sine_stats [wave::cycle_stats $time $sine $windows]
     set q_stats [wave::cycle_stats $time $column(q) $windows]
 
+    # a slow servo must not pass on a snapshot of a drifting sine
+    set sine_means {}
+    foreach stats $sine_stats {
+        lappend sine_means [lindex $stats 0]
+    }
+    set drift [expr {[tcl::mathfunc::max {*}$sine_means] - [tcl::mathfunc::min {*}$sine_means]}]
+    if {$drift > 2e-3} {
+        error "the sine's cycle mean moves by [format %.2f [expr {$drift * 1e3}]] mV over the measured cycles (more than 2 mV): not settled"
+    }
+
     set q_rise [wave::crossings $time $column(q) 0 rising]
+    set tap_rise [wave::crossings $time $tap 0 rising]
     set clk_rise [wave::crossings $time $clk $vdd_half rising]
     set clk_fall [wave::crossings $time $clk $vdd_half falling]
 
@@ -80,6 +91,7 @@ proc measure_top {file} {
     set rise_delays {}
     set fall_delays {}
     set duties {}
+    set bad_edges {}
     set notes {}
     foreach window $windows tap_cycle $tap_stats sine_cycle $sine_stats q_cycle $q_stats k [lsearch -all $windows *] {
         lassign $window t0 t1
@@ -104,10 +116,20 @@ proc measure_top {file} {
         } else {
             set phase [expr {($qr - $sr) * 360 * $f0}]
             if {abs($phase - 90) > 10} { lappend reasons "phase [format %.2f $phase]" }
+
+            # the tap is in phase with the charge
+            set tr [in_window $tap_rise [expr {$qr - $period / 2}] [expr {$qr + $period / 2}]]
+            if {[llength $tr] != 1} {
+                lappend reasons "tap crossings: [llength $tr] rising"
+            } else {
+                set tap_phase [expr {($qr - $tr) * 360 * $f0}]
+                if {abs($tap_phase) > 10} { lappend reasons "tap phase [format %.2f $tap_phase]" }
+            }
         }
 
         if {[llength $cr] != 1 || [llength $cfl] != 1} {
             lappend reasons "clock edges: [llength $cr] rising, [llength $cfl] falling"
+            lappend bad_edges "cycle [expr {$k + 15}] has [llength $cr] rising and [llength $cfl] falling clock edges"
         } elseif {[llength $sr] == 1 && [llength $sf] == 1} {
             set rise [expr {$cr - $sr}]
             set fall [expr {$cfl - $sf}]
@@ -146,7 +168,10 @@ proc measure_top {file} {
     }
     dict set figures tap_err_pct [wave::worst $tap_errors]
     dict set figures tap_cm_pp_mv [expr {1e3 * ($cm_high - $cm_low)}]
-    if {[llength $rise_delays] > 0} {
+    # a doubled or missing edge leaves no delay or duty to report
+    if {[llength $bad_edges] > 0} {
+        lappend notes "delay and duty withheld: [join $bad_edges {; }]"
+    } elseif {[llength $rise_delays] > 0} {
         dict set figures delay_rise_us [wave::worst $rise_delays]
         dict set figures delay_fall_us [wave::worst $fall_delays]
         dict set figures duty_pct [wave::worst $duties 50.0]

@@ -2,6 +2,17 @@
 
 namespace eval wave {}
 
+# nan and inf pass string is double, so test the value itself
+proc wave::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs($value) < Inf}} ok]} {
+        return 0
+    }
+    return $ok
+}
+
 # a record written by wrdata with wr_singlescale and wr_vecnames
 proc wave::read {file} {
     if {![file exists $file]} {
@@ -27,8 +38,8 @@ proc wave::read {file} {
         }
         set index 0
         foreach value $line {
-            if {![string is double -strict $value]} {
-                error "$file line $number: garbled, '$value' is no number"
+            if {![finite $value]} {
+                error "$file line $number: garbled, '$value' is no finite number"
             }
             lset columns $index end+1 $value
             incr index

@@ -68,4 +68,80 @@ test top-off-orbit {a record whose charge is not at full scale is refused} -setu
     measure_top $file
 } -returnCodes error -match glob -result {*off its orbit*}
 
+test top-doubled-edge {a doubled clock edge in one cycle withholds the delay and duty figures} -body {
+    set f [top_figures -glitch 20]
+    list [dict get $f cycles_ok] [dict exists $f delay_rise_us] [dict exists $f delay_fall_us] \
+        [dict exists $f duty_pct] [string match {*delay and duty withheld*} [dict get $f notes]]
+} -result {19 0 0 0 1}
+
+test top-doubled-edge-post {the post fails when a doubled edge withholds the delays} -setup {
+    set file [makeFile {} top.dat]
+    synth::top $file -glitch 20
+} -body {
+    list [catch {exec tclsh [file join $root meas top.tcl] $file} message] \
+        [string match {*no delay_rise_us was measured*} $message]
+} -result {1 1}
+
+test top-tap-inverted {a tap of the wrong sign fails every cycle} -body {
+    dict get [top_figures -taplag 180] cycles_ok
+} -result 0
+
+test top-tap-quarter-late {a tap a quarter period late fails every cycle} -body {
+    dict get [top_figures -taplag 90] cycles_ok
+} -result 0
+
+test top-tap-slightly-late {a tap 5 degrees late still passes} -body {
+    dict get [top_figures -taplag 5] cycles_ok
+} -result 20
+
+test top-sine-dc {30 mV of sine dc reads 30 mV and moves the edges by +0.995 and -0.995 us} -body {
+    set f [top_figures -sinedc 0.030]
+    list [near [dict get $f sine_dc_mv] 30 0.01] [near [dict get $f delay_rise_us] 0.995 0.01] \
+        [near [dict get $f delay_fall_us] -0.995 0.01] [dict get $f cycles_ok]
+} -result {1 1 1 0}
+
+test top-sine-dc-negative {-30 mV of sine dc moves the edges the other way} -body {
+    set f [top_figures -sinedc -0.030]
+    list [near [dict get $f sine_dc_mv] -30 0.01] [near [dict get $f delay_rise_us] -0.995 0.01] \
+        [near [dict get $f delay_fall_us] 0.995 0.01]
+} -result {1 1 1}
+
+test top-drift {a sine mean that moves by 3 mV over the measured cycles is refused} -body {
+    top_figures -drift [expr {3e-3 / (20 / 6000.0)}]
+} -returnCodes error -match glob -result {*moves by 2.85 mV*not settled*}
+
+test top-drift-small {a sine mean that moves by 1 mV over the measured cycles is measured} -body {
+    dict get [top_figures -drift [expr {1e-3 / (20 / 6000.0)}]] cycles_ok
+} -result 20
+
+test top-tap-error {a tap 3% high reads +3 %, one 1.5% low reads -1.5 %} -body {
+    list [format %.2f [dict get [top_figures -tapgain 1.03] tap_err_pct]] \
+        [format %.2f [dict get [top_figures -tapgain 0.985] tap_err_pct]]
+} -result {3.00 -1.50}
+
+test top-tap-cm {a tap common mode of 20 mV peak reads 40 mV peak to peak} -body {
+    list [near [dict get [top_figures -tapcm 0.020] tap_cm_pp_mv] 40 0.2] \
+        [near [dict get [top_figures] tap_cm_pp_mv] 0 0.01]
+} -result {1 1}
+
+test top-missing-column {a record without the clock fails and names the vector} -setup {
+    set file [makeFile {} top.dat]
+    synth::top $file
+    set fh [open $file]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    set fh [open $file w]
+    foreach line $lines {
+        puts $fh [lreplace $line 6 6]
+    }
+    close $fh
+} -body {
+    measure_top $file
+} -returnCodes error -match glob -result {*no vector v(clk)*}
+
+test top-post-garbled {the post exits non-zero on a garbled record and prints no figure} -body {
+    list [catch {exec tclsh [file join $root meas top.tcl] [file join $root tests cases garbled.dat]} message] \
+        [string match {*garbled*} $message] [string match {*cycles_ok =*} $message]
+} -result {1 1 0}
+
 cleanupTests

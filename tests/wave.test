@@ -58,4 +58,19 @@ test settled-decaying-offset {cycles with a decaying offset fail the settle chec
     lmap stats [wave::cycle_stats $time $y $windows] {wave::settled $stats}
 } -result {0 1}
 
+test read-nan {a nan or an inf in a record fails} -setup {
+    set nan [makeFile "time v(a)\n0 0.1\n1e-6 nan\n2e-6 0.3" nan.dat]
+    set inf [makeFile "time v(a)\n0 0.1\n1e-6 0.2\n2e-6 -inf" inf.dat]
+} -body {
+    list [catch {wave::read $nan} a] [string match {*line 3: garbled*} $a] \
+        [catch {wave::read $inf} b] [string match {*line 4: garbled*} $b]
+} -result {1 1 1 1}
+
+test crossings-off-grid {a crossing between samples is interpolated, not snapped to the grid} -body {
+    set time {0 1e-6 2e-6 3e-6 4e-6}
+    set y {-2.37 -1.37 -0.37 0.63 1.63}
+    set t [lindex [wave::crossings $time $y 0 rising] 0]
+    format %.3f [expr {$t * 1e6}]
+} -result {2.370}
+
 cleanupTests

@@ -26,13 +26,18 @@ proc synth::tone {file amp hd3_db {cycles 32} {step 2e-6}} {
     write $file {time v(tapp) v(tapn)} $rows
 }
 
-# a top-bench record: charge q (pC), tap 2q/cf, sine leading q by lead degrees, a clock
-# whose edges sit rise and fall seconds after the sine's crossings (swap exchanges them),
-# an optional decaying offset on the tap, and a supply current of idd amperes
+# a top-bench record: charge q (pC), tap 2q/cf (times tapgain, lagging q by taplag degrees,
+# with a common mode of tapcm volts peak at twice the frequency), sine leading q by lead
+# degrees with a dc of sinedc volts plus drift volts a second, a clock whose edges sit rise and
+# fall seconds after the sine's crossings without its dc (swap exchanges them; in cycle glitch
+# the clock falls and rises again 2 and 3 us after its rising edge), an optional decaying
+# offset on the tap, and a supply current of idd amperes
 proc synth::top {file args} {
     array set option {-rise 0.0 -fall 0.0 -swap 0 -lead 90.0 -cf 1.0 -offset 0.0 -tau 1e-3
-        -idd 15e-6 -end 5.8e-3 -step 2e-6 -vdd 1.8}
+        -idd 15e-6 -end 5.8e-3 -step 2e-6 -vdd 1.8 -tapgain 1.0 -taplag 0.0 -tapcm 0.0
+        -sinedc 0.0 -drift 0.0 -glitch -1}
     array set option $args
+    set taplag [expr {$option(-taplag) * acos(-1) / 180}]
     set f0 6000.0
     set w [expr {2 * acos(-1) * $f0}]
     set lead [expr {$option(-lead) * acos(-1) / 180}]
@@ -48,6 +53,10 @@ proc synth::top {file args} {
             lappend edges [list [expr {$fall + $option(-rise)}] 1] [list [expr {$rise + $option(-fall)}] 0]
         } else {
             lappend edges [list [expr {$fall + $option(-fall)}] 0] [list [expr {$rise + $option(-rise)}] 1]
+        }
+        if {$n == $option(-glitch)} {
+            set tr [expr {$rise + $option(-rise)}]
+            lappend edges [list [expr {$tr + 2e-6}] 0] [list [expr {$tr + 3e-6}] 1]
         }
     }
     set edges [lsort -real -index 0 $edges]
@@ -74,30 +83,36 @@ proc synth::top {file args} {
             incr next
         }
         set q [expr {0.4 * cos($w * $t)}]
-        set tap [expr {2 * $q / $option(-cf) + $option(-offset) * exp(-$t / $option(-tau))}]
-        set sine [expr {-0.8 * sin($w * $t + $phase0)}]
+        set tap [expr {2 * 0.4 * $option(-tapgain) * cos($w * $t - $taplag) / $option(-cf)
+            + $option(-offset) * exp(-$t / $option(-tau))}]
+        set cm [expr {0.8 + $option(-tapcm) * sin(2 * $w * $t)}]
+        set sine [expr {-0.8 * sin($w * $t + $phase0) + $option(-sinedc) + $option(-drift) * $t}]
         set clk [expr {$state ? $option(-vdd) : 0.0}]
-        lappend rows [list $t $q [expr {0.8 + $tap / 2}] [expr {0.8 - $tap / 2}] \
+        lappend rows [list $t $q [expr {$cm + $tap / 2}] [expr {$cm - $tap / 2}] \
             [expr {0.8 + $sine / 2}] [expr {0.8 - $sine / 2}] $clk \
             [expr {-$option(-idd)}] [expr {$option(-cf) * 1e-12 * 1e3}]]
     }
     write $file {time v(q) v(tapp) v(tapn) v(sinp) v(sinn) v(clk) i(vsup) i(vcfm)} $rows
 }
 
-# a power-up record: the clock runs 5% slow until tclock, then at 6 kHz; the tap's
-# amplitude approaches 0.8 V as 1 - exp(-t/tau)
-proc synth::startup {file tclock tau {end 0.025} {step 2e-6}} {
+# a power-up record: the clock runs 5% slow until tclock, then at 6 kHz, and stops at stop;
+# the charge is at full scale (0.4 pC peak) and the tap's amplitude approaches tapfinal
+# (2q/cf = 0.8 V by default) as 1 - exp(-t/tau); cf is 1 pF, read as by the bench's ramp
+proc synth::startup {file tclock tau args} {
+    array set option {-end 0.025 -step 2e-6 -stop Inf -tapfinal 0.8}
+    array set option $args
+    set end $option(-end)
     set f0 6000.0
     set w [expr {2 * acos(-1) * $f0}]
     set edges {}
     set t 0.0
-    while {$t < $end} {
+    while {$t < $end && $t < $option(-stop)} {
         set period [expr {$t < $tclock ? 1.05 / $f0 : 1 / $f0}]
         lappend edges [list $t 1] [list [expr {$t + $period / 2}] 0]
         set t [expr {$t + $period}]
     }
     set times {}
-    for {set t 0.0} {$t <= $end + 1e-12} {set t [expr {$t + $step}]} {
+    for {set t 0.0} {$t <= $end + 1e-12} {set t [expr {$t + $option(-step)}]} {
         lappend times $t
     }
     foreach edge $edges {
@@ -115,8 +130,36 @@ proc synth::startup {file tclock tau {end 0.025} {step 2e-6}} {
             set state [lindex $edges $next 1]
             incr next
         }
-        set tap [expr {0.8 * (1 - exp(-$t / $tau)) * sin($w * $t)}]
-        lappend rows [list $t [expr {0.8 + $tap / 2}] [expr {0.8 - $tap / 2}] [expr {$state ? 1.8 : 0.0}]]
+        set q [expr {0.4 * sin($w * $t)}]
+        set tap [expr {$option(-tapfinal) * (1 - exp(-$t / $tau)) * sin($w * $t)}]
+        lappend rows [list $t $q [expr {0.8 + $tap / 2}] [expr {0.8 - $tap / 2}] \
+            [expr {$state ? 1.8 : 0.0}] 1e-9]
     }
-    write $file {time v(tapp) v(tapn) v(clk)} $rows
+    write $file {time v(q) v(tapp) v(tapn) v(clk) i(vcfm)} $rows
+}
+
+# a loop gain record as benches/lib/tian.spice writes it: for each mode a gain k with real
+# poles and zeros (Hz), magnitude and phase (degrees, continuous) from 0.1 Hz to 1 GHz
+proc synth::loop {file dm cm} {
+    set rows {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set f [expr {0.1 * pow(10, $i / 40.0)}]
+        set row [list $f]
+        foreach mode [list $dm $cm] {
+            lassign $mode k poles zeros
+            set magnitude $k
+            set phase 0.0
+            foreach p $poles {
+                set magnitude [expr {$magnitude / hypot(1, $f / $p)}]
+                set phase [expr {$phase - atan($f / $p) * 180 / acos(-1)}]
+            }
+            foreach z $zeros {
+                set magnitude [expr {$magnitude * hypot(1, $f / $z)}]
+                set phase [expr {$phase + atan($f / $z) * 180 / acos(-1)}]
+            }
+            lappend row $magnitude $phase
+        }
+        lappend rows $row
+    }
+    write $file {frequency dm_mag dm_ph cm_mag cm_ph} $rows
 }
