@@ -28,12 +28,12 @@ proc loop_crossings {frequency magnitude phase} {
     return $result
 }
 
-# the worst crossing of one loop: its margin, its frequency and the number of crossings
-proc loop_worst {name frequency magnitude phase} {
+# the worst crossing of one loop: its margin, its frequency and the number of crossings, or
+# nothing where the loop gain never reaches unity
+proc loop_worst {frequency magnitude phase} {
     set crossings [loop_crossings $frequency $magnitude $phase]
     if {[llength $crossings] == 0} {
-        set peak [tcl::mathfunc::max {*}$magnitude]
-        error "the $name loop gain has no unity crossing (it peaks at [format %.3g $peak])"
+        return {}
     }
     set worst [lindex $crossings 0]
     foreach crossing $crossings {
@@ -48,18 +48,28 @@ proc measure_loop {file} {
     set record [wave::read $file]
     set frequency [wave::column $record frequency]
     set figures [dict create]
+    set notes {}
     foreach mode {dm cm} {
-        lassign [loop_worst $mode $frequency [wave::column $record ${mode}_mag] \
-            [wave::column $record ${mode}_ph]] margin fc count
+        set magnitude [wave::column $record ${mode}_mag]
+        set peak [expr {20 * log10([tcl::mathfunc::max {*}$magnitude])}]
+        dict set figures ${mode}_peak_db $peak
+        set worst [loop_worst $frequency $magnitude [wave::column $record ${mode}_ph]]
+        if {$worst eq {}} {
+            lappend notes "the $mode loop gain has no unity crossing (it peaks at [format %.1f $peak] dB)"
+            continue
+        }
+        lassign $worst margin fc count
         dict set figures ${mode}_deg $margin
         dict set figures ${mode}_hz $fc
         dict set figures ${mode}_crossings $count
     }
     set magnitude [wave::column $record dm_mag]
     dict set figures t6k_dm_db [expr {20 * log10([wave::at $frequency $magnitude 6000.0])}]
+    dict set figures notes $notes
     return $figures
 }
 
+# a loop with no crossing has no margin, so a bench that needs one fails here
 if {[info script] eq $argv0} {
     wave::post loop measure_loop {dm_deg cm_deg}
 }

@@ -163,3 +163,29 @@ proc synth::loop {file dm cm} {
     }
     write $file {frequency dm_mag dm_ph cm_mag cm_ph} $rows
 }
+
+# an amplitude-step record: q = 0.4 pC cos(wt) and a sine leading it by lead degrees, both
+# scaled by 1 + step over two cycles from tup and back from tdown; the sine carries a dc of
+# bump volts during the high plateau
+proc synth::ampstep {file args} {
+    array set option {-lead 90.0 -step 0.2 -tup 3.1667e-3 -tdown 4.8333e-3 -bump 0.0
+        -end 6.6667e-3 -dt 2e-6}
+    array set option $args
+    set f0 6000.0
+    set w [expr {2 * acos(-1) * $f0}]
+    set ramp [expr {2 / $f0}]
+    set lead [expr {$option(-lead) * acos(-1) / 180}]
+    set rows {}
+    for {set t 0.0} {$t <= $option(-end) + 1e-12} {set t [expr {$t + $option(-dt)}]} {
+        set up [expr {$t < $option(-tup) ? 0 : $t < $option(-tup) + $ramp ?
+            0.5 * (1 - cos(acos(-1) * ($t - $option(-tup)) / $ramp)) : 1}]
+        set down [expr {$t < $option(-tdown) ? 0 : $t < $option(-tdown) + $ramp ?
+            0.5 * (1 - cos(acos(-1) * ($t - $option(-tdown)) / $ramp)) : 1}]
+        set scale [expr {1 + $option(-step) * ($up - $down)}]
+        set q [expr {0.4 * $scale * cos($w * $t)}]
+        set dc [expr {$up == 1 && $down == 0 ? $option(-bump) : 0.0}]
+        set sine [expr {0.76 * $scale * cos($w * $t + $lead) + $dc}]
+        lappend rows [list $t $q [expr {0.8 + $sine / 2}] [expr {0.8 - $sine / 2}]]
+    }
+    write $file {time v(q) v(sinp) v(sinn)} $rows
+}
