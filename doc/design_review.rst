@@ -97,3 +97,149 @@ simulation on the first transistor cut, and all four held (doc/failures.md has t
      - The CMFB senses a capacitive average of the outputs, which stays linear over the swing,
        and compares it with vcm in one lvt pair.
      - tap_cm_mm, tap_amp_mm (project rows, 20 seeds)
+
+Review of the first cut
+=======================
+
+The first cut of the whole readout was reviewed by reading its netlists, benches and
+measurements and by runs outside the sign-off. Its findings, R10 to R18, are tracked in
+doc/review.md with the runs that cover them.
+
+Review of the integrator's dc servo
+===================================
+
+The servo that holds the integrator's dc changes the architecture, so each plan for it was
+reviewed before it was built, as the first plan was: by a reviewer with no part in it, given
+only the specification and the plan, working its cases at the worst corner (margin, swing,
+offset, start-up) by hand calculation and small scratch decks of single elements.
+
+The second plan sensed each output through a chain of eight pseudo-resistor elements split by
+equal capacitors, so that each element saw 50 mV of the swing. It was withdrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Each element's floating n-well (about 10 fF to the substrate) keeps its middle node
+       from following the 6 kHz swing through Gohm halves: at ff, 70 C the node swings 75 mV
+       instead of 700 mV peak to peak, peak-detects 0.26 V and rectifies 1.5 pA, about 30 mV
+       across one element.
+     - high
+     - Plan withdrawn: no Gohm element may sit across the swing.
+     - the plan that replaced it (below)
+   * - R20
+     - The gate ladder's zero-Vgs elements fall to 0.4 Gohm at ff_hot against 20 Gohm
+       elements, so the gates do not follow their elements (37 mV rectified).
+     - high
+     - Plan withdrawn.
+     - as R19
+   * - R21
+     - At power-up the gates rise with the wells through capacitance and the ladder supplies
+       pA, so the chain does not conduct: 20 ms after power-up m sits at 3 to 18 mV against
+       0.8 to 1.0 V.
+     - high
+     - Plan withdrawn.
+     - as R19
+   * - R22
+     - A replica-referenced gate cannot bias a lvt element below its zero-Vgs current: 1.3
+       Gohm at ff, 70 C, not 20.
+     - medium
+     - Plan withdrawn; the pseudo-resistors of the servo use standard-threshold devices.
+     - as R19
+   * - R23
+     - Well leakage adds up along the chain: 32 R_e I_w, 40 mV at 20 Gohm and ff, 70 C.
+     - medium
+     - Plan withdrawn.
+     - as R19
+   * - R24
+     - gm2 with a 16 nA tail gives g = gm2 R of 0.85, not 1.2 (n near 1.8).
+     - medium
+     - gm2 sized from its simulated transconductance at each corner.
+     - pm_servo
+   * - R25
+     - The dc budget does not close: with 1.5 mV OTA offsets and g = 0.85 the chance that
+       one of 20 seeds exceeds 7.6 mV is about 47 %.
+     - medium
+     - The offsets must not pass at unity: a larger g or an integrating sense.
+     - function_mm, sine_dc_mm
+   * - R26
+     - The settling poles were miscomputed (-113 +- j86 rad/s); at five times the element
+       resistance the slow time constant is 50 ms.
+     - low
+     - Settle run long enough for the slowest corner.
+     - make settle
+   * - R27
+     - The follower's bleed chain adds 69 fF across Cf = 0.5 pF, so its gain is 0.88.
+     - low
+     - Any element across Cf is counted in Cf.
+     - blk_integ
+   * - R28
+     - The servo's common-mode loop has no unity crossing (gm2's common-mode output is its
+       fixed tail), so a margin is undefined.
+     - low
+     - The servo bench holds the common-mode loop gain's peak below 0 dB instead.
+     - servo_cm (pm_servo)
+
+The third plan fed each sense node y from its output through a copy of R and from the
+follower output of the opposite polarity through a copy of C, a notch at 1/(R C), and
+followed y with one pseudo-resistor into ct. It was withdrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - The notch sits at 1/(R C), which moves from 0.77 to 1.27 times its nominal over the
+       corners while the signal stays at 6 kHz: y keeps 0.29 to 0.38 of the output, 87 to
+       182 mV a side, which a two-half pseudo-resistor with 7 mV of threshold mismatch turns
+       into 7 to 13 mV of dc a side; the servo's loop gain at 6 kHz is then 0.03 to 0.04,
+       up to 1.85 degrees of phase.
+     - high
+     - The element after the notch must tolerate its residual at every corner without a
+       mismatch-dependent dc, and the servo's crossing must keep its 6 kHz gain within the
+       phase budget.
+     - blk_integ (residual at y), sine_dc_mm, phase at every point
+   * - R30
+     - A lvt pseudo-resistor cannot reach 4 Gohm at ff, 70 C (42 pA at zero Vgs); at 1.2
+       Gohm the servo's margin is 44.7 degrees.
+     - high
+     - Standard-threshold devices for the servo's pseudo-resistors.
+     - servo_dm at ff_hot, 70 C
+   * - R31
+     - During the start-up boost the servo's pseudo-resistor falls a hundredfold and its loop
+       goes unstable; the lines feeding gm2's tail and sinks were not stated.
+     - high
+     - The servo's replicas and gm2 on lines the boost does not move, or a servo stable with
+       the boosted value.
+     - startup at every corner
+   * - R32
+     - The dc budget does not close at the corners: the cycle limit is 1 % of each corner's
+       amplitude (5.5 mV at ss_cold), gm2's lvt pair alone is 0.96 mV sigma, the sinks are not
+       sized, and the follower's bleed is not budgeted.
+     - medium
+     - Budget at each corner against its own amplitude; sized pair and sinks; a bleed that
+       does not rectify the swing.
+     - function_mm, duty_mm, sine_dc_mm
+   * - R33
+     - A copy of the 107 fF across R placed across Ry doubles the residual instead of
+       cancelling it.
+     - low
+     - No copy across Ry.
+     - blk_integ
+   * - R34
+     - gm2 and its sinks add current noise at the virtual grounds that the notch does not
+       remove (about 0.85 uV/rtHz a side at the output at 6 kHz).
+     - low
+     - Degenerated sinks; the term carried into the jitter estimate.
+     - the jitter estimate

@@ -16,7 +16,7 @@ echo "op: outp $&vop outn $&von"
 alter @vtp[acmag] = 1
 alter @vtn[acmag] = 1
 alter @vtn[acphase] = 180
-ac dec 40 0.1 1g
+ac dec 20 1 1g
 let vx = v(outp) - v(outn)
 let vy = v(oop) - v(oon)
 let tvd = -vy/vx
@@ -25,7 +25,7 @@ alter @vtn[acmag] = 0
 alter @itp[acmag] = 1
 alter @itn[acmag] = 1
 alter @itn[acphase] = 180
-ac dec 40 0.1 1g
+ac dec 20 1 1g
 let iy = i(vtn) - i(vtp)
 let tid = -iy/(iy + 2)
 
@@ -36,7 +36,7 @@ alter @itn[acphase] = 0
 alter @vtp[acmag] = 1
 alter @vtn[acmag] = 1
 alter @vtn[acphase] = 0
-ac dec 40 0.1 1g
+ac dec 20 1 1g
 let vx = v(outp) + v(outn)
 let vy = v(oop) + v(oon)
 let tvc = -vy/vx
@@ -44,7 +44,7 @@ alter @vtp[acmag] = 0
 alter @vtn[acmag] = 0
 alter @itp[acmag] = 1
 alter @itn[acmag] = 1
-ac dec 40 0.1 1g
+ac dec 20 1 1g
 let iy = -(i(vtp) + i(vtn))/2
 let tic = -iy/(iy + 1)
 

@@ -189,3 +189,33 @@ proc synth::ampstep {file args} {
     }
     write $file {time v(q) v(sinp) v(sinn)} $rows
 }
+
+# a headroom record: each ota's differential output a sine, and per ota one pfet whose |vds|
+# falls by 0.2 V at the output's crest and one nfet whose vds falls by 0.1 V at its trough;
+# vdsat is 0.1 V (pfet -0.1 V), so the headroom is 0.5 V at rest
+proc synth::headroom {file {drop {}}} {
+    set paths {xdut.xcsa.xota xdut.xhpf.xloop.xota.xcore xdut.xinteg.xloop.xbuf.xcore xdut.xinteg.xloop.xint.xcore}
+    set outs {v(xdut.qp) v(xdut.qn) v(tapp) v(tapn) v(xdut.xinteg.bufp) v(xdut.xinteg.bufn) v(sinp) v(sinn)}
+    set names [concat time $outs]
+    foreach path $paths {
+        if {$path eq $drop} continue
+        lappend names @m.$path.xinp.msky130_fd_pr__pfet_01v8_lvt\[vds\] @m.$path.xinp.msky130_fd_pr__pfet_01v8_lvt\[vdsat\]
+        lappend names @m.$path.xsinkp1.msky130_fd_pr__nfet_01v8\[vds\] @m.$path.xsinkp1.msky130_fd_pr__nfet_01v8\[vdsat\]
+    }
+    set w [expr {2 * acos(-1) * 6000}]
+    set rows {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set t [expr {$i * 1e-6}]
+        set s [expr {sin($w * $t)}]
+        set row [list $t]
+        foreach k {1 2 3 4} {
+            lappend row [expr {0.8 + 0.2 * $s}] [expr {0.8 - 0.2 * $s}]
+        }
+        foreach path $paths {
+            if {$path eq $drop} continue
+            lappend row [expr {-0.6 + 0.2 * max($s, 0)}] -0.1 [expr {0.6 - 0.1 * max(-$s, 0)}] 0.1
+        }
+        lappend rows $row
+    }
+    write $file $names $rows
+}

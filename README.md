@@ -27,7 +27,7 @@ not collapse at full swing and the third harmonic stays far below the limit.
 | bias | circuits/bias.spice | vdd vss iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp |
 | ota (in csa, hpf, integ) | circuits/ota.spice | vdd vss inp inn outp outn senp senn vcm ib |
 | pres (in csa, hpf) | circuits/pres.spice | a b nb vdd vss |
-| csa | circuits/csa.spice | vdd vss inp inn outp outn vcm ib nb |
+| csa | circuits/csa.spice | vdd vss inp inn oop oon outp outn vcm ib nb |
 | hpf | circuits/hpf.spice | vdd vss inp inn outp outn vcm ib nb |
 | integ | circuits/integ.spice | vdd vss inp inn outp outn vcm ib nb |
 | comp | circuits/comp.spice | vdd vss inp inn clk ib nb |
@@ -35,7 +35,9 @@ not collapse at full swing and the third harmonic stays far below the limit.
 
 The ota brings its common-mode sense inputs (senp, senn) out as ports, and every stage ties
 them to its outputs, so that a stability bench can open the common-mode loop as well as the
-differential one.
+differential one. The csa brings its ota's outputs (oop, oon) out apart from outp and outn,
+which carry its feedback, common-mode sense and load; the readout ties each pair, and the
+stability bench opens the loop between them, on the drawn cell as well as the schematic.
 
 ## Results
 
@@ -84,9 +86,13 @@ reasons.
 
 ## Use
 
-    make          # netlists the top level into build/readout.spice (xschem)
-    make sim      # the top bench at the typical corner, with its figures
-    make test     # the Tcl measurement tests, then signoff run on each configuration
+    make            # netlists the top level into build/readout.spice (xschem)
+    make sim        # the top bench at the typical corner alone, its figures and cycle notes
+    make test       # the Tcl measurement tests, then signoff run on each configuration
+    make seeds      # the top bench on the 20 mismatch seeds at the typical corner
+    make settle SEED=N   # the top bench for 80 ms on seed N, tap and sine every 10 ms
+    make crossings  # each block's shortest bench at the slow-cold and fast-hot low-supply
+                    # crossings, and the top bench's seeds there (signoff/outside/)
 
 `make test` is the project's test command and the one that CI runs (.ci/run).
 
