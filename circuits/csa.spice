@@ -26,10 +26,4 @@ xresn outn inn nb vdd vss pres
 * nanoamp line in, 1:1 to each pres sink
 xnbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire load, with the ota's own
-cwip inp vss 8f
-cwin inn vss 8f
-cwop outp vss 10f
-cwon outn vss 10f
-
 .ends csa
