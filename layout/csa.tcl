@@ -23,6 +23,7 @@ set pitch 140       ;# metal2 tracks
 set trunkw 60
 set trunkp 160      ;# metal3 trunks
 set margin 100      ;# ring edge to channel
+set quiet {inp inn} ;# kept apart from other wires: their capacitance is noise
 
 # ---------------------------------------------------------------- devices
 
@@ -77,9 +78,10 @@ proc lay::devcell {kind w l nf guard} {
     }
     set type [dict get $kinds $kind]
     if {$kind eq "c"} {
-        # the top plate's metal4 a narrow strip: metal4 over the plate is
-        # extracted as wiring to the bottom plate on top of the model's own
-        set params [list w $w l $l ccov 3]
+        # the top plate's metal4 a narrow strip at its lane side: metal4 over
+        # the plate is extracted as wiring to the bottom plate, on top of the
+        # model's own capacitance
+        set params [list w $w l $l ccov -3]
     } else {
         set params [list w $w l $l nf $nf guard $guard topc 1 botc 0 \
             viasrc 100 viadrn 100 viagate 100 full_metal 1]
@@ -91,10 +93,20 @@ proc lay::devcell {kind w l nf guard} {
     set r [lay::rects $name.mag]
     set g [dict create kind $kind]
     if {$kind eq "c"} {
+        # and only its lower 1.8 um kept: the plate is contacted there
+        lassign [lay::bbox [dict get $r mimcapcontact]] px1 py1 px2 py2
+        box values [expr {$px1 - 10}] [expr {$py1 + 360}] [expr {$px2 + 10}] [expr {$py2 + 10}]
+        erase m4
+        erase mimcc
+        # the bottom plate is wired on metal3: its metal4 end contact goes
+        lassign [lay::bbox [dict get $r via3]] ex1 ey1 ex2 ey2
+        box values [expr {$ex1 - 20}] [expr {$ey1 - 20}] [expr {$ex2 + 20}] [expr {$ey2 + 20}]
+        erase m4
+        erase via3
+        save $name
+        dict set g plate [list $px1 $py1 $px2 [expr {$py1 + 360}]]
         dict set g cap [lay::bbox [dict get $r mimcap]]
-        dict set g plate [lay::bbox [dict get $r mimcapcontact]]
         dict set g m3 [lay::bbox [dict get $r metal3]]
-        dict set g end [lay::bbox [dict get $r via3]]
     } else {
         set cuts [dict get $r viali]
         set top [lindex [lsort -integer -index 1 $cuts] end 1]
@@ -171,7 +183,10 @@ proc lay::via {k type x y size} {
 }
 
 proc lay::pin {ch net x layer yend} {
-    lappend ::pins [list $ch $net $x $layer $yend]
+    set p [list $ch $net $x $layer $yend]
+    if {$p ni $::pins} {
+        lappend ::pins $p
+    }
 }
 
 # a device alone in its ring: {name kind w l nf d g s b}, w a finger
@@ -288,7 +303,7 @@ proc lay::row {specs {centre {}}} {
 # top plate down on metal4 (through the gap below its row), both to the
 # array's foot; dummies have their plates shorted and sit on a metal2 ring
 # to their net. letters: letter -> {cell top bottom}
-# a slot: the largest unit's bottom plate and a lane of 4.5 um, whose
+# a slot: the largest unit's bottom plate and a lane of 5.7 um, whose
 # metal3 keeps 1.4 um from any plate; rows 1.5 um apart
 proc lay::slots {letters} {
     set w3 0
@@ -298,7 +313,7 @@ proc lay::slots {letters} {
         set w3 [expr {max($w3, $c - $a)}]
         set h3 [expr {max($h3, $d - $b)}]
     }
-    return [list $w3 $h3 [expr {$w3 + 900}] [expr {$h3 + 300}]]
+    return [list $w3 $h3 [expr {$w3 + 1140}] [expr {$h3 + 300}]]
 }
 
 proc lay::caparray {k x0 pattern letters} {
@@ -307,16 +322,34 @@ proc lay::caparray {k x0 pattern letters} {
     set y0 450
     set rows [llength $pattern]
     set cols [llength [lindex $pattern 0]]
-    # a unit with both plates on one net is a dummy; routed rows are those
-    # with an active unit, counted bottom up
-    set routed {}
-    for {set r 0} {$r < $rows} {incr r} {
-        foreach letter [lindex $pattern $r] {
-            lassign [dict get $letters $letter] cell tnet bnet
+    # a unit with both plates on one net is a dummy. in each column's lane,
+    # one metal4 line for each top net near the units and one metal3 line for
+    # each bottom net at the lane's far side, 1.4 um from any plate and away
+    # from the metal4; a higher unit's line lies further out, so no jog or
+    # bridge crosses a line that passes its unit
+    set lanes [dict create]
+    for {set c 0} {$c < $cols} {incr c} {
+        set tops {}
+        set bots {}
+        for {set r 0} {$r < $rows} {incr r} {
+            lassign [dict get $letters [lindex $pattern $r $c]] cell tnet bnet
             if {$tnet ne $bnet} {
-                lappend routed $r
-                break
+                if {$tnet ni $tops} {lappend tops $tnet}
+                if {$bnet ni $bots} {lappend bots $bnet}
             }
+        }
+        if {[llength $tops] > 2 || [llength $bots] > 2} {
+            error "column $c needs more than two lines a layer"
+        }
+        set i 0
+        foreach n $tops {
+            dict set lanes $c t $n [expr {250 + 160 * $i}]
+            incr i
+        }
+        set i [expr {2 - [llength $bots]}]
+        foreach n $bots {
+            dict set lanes $c b $n [expr {660 + 160 * $i}]
+            incr i
         }
     }
     set ring {}
@@ -331,21 +364,22 @@ proc lay::caparray {k x0 pattern letters} {
             lassign [dict get $g m3] mx1 my1 mx2 my2
             lassign [dict get $g plate] px1 py1 px2 py2
             lassign [dict get $g cap] cx1 cy1 cx2 cy2
-            lassign [dict get $g end] ex1 ey1 ex2 ey2
             set ox [expr {$edge - $mx2}]
             set oy [expr {$yc - ($my1 + $my2) / 2}]
             lappend ::places [list $k $cell $ox $oy]
             if {$tnet eq $bnet} {
-                lay::paint $k metal4 [expr {$ox + $px2 - 10}] [expr {$yc - 200}] [expr {$ox + $ex1}] [expr {$yc + 200}]
-                set vx [expr {$ox + ($cx2 + $ex1) / 2}]
+                # a dummy: top plate to bottom beside the plate, bottom to the ring
+                set vx [expr {$ox + ($cx2 + $mx2) / 2}]
+                set vy [expr {$oy + ($py1 + $py2) / 2}]
+                lay::paint $k metal4 [expr {$ox + $px2 - 10}] [expr {$oy + $py1}] [expr {$vx + 32}] [expr {$oy + $py2}]
+                lay::via $k via3 $vx $vy $::via3
                 lay::via $k via2 $vx $yc $::via2
                 lappend ring [list $r $c $vx $yc]
                 set dnet $tnet
                 continue
             }
-            set i [lsearch $routed $r]
-            set lt [expr {$edge + 100 + $i * 160}]
-            set lb [expr {$edge + 420 + $i * 160}]
+            set lt [expr {$edge + [dict get $lanes $c t $tnet]}]
+            set lb [expr {$edge + [dict get $lanes $c b $bnet]}]
             # bottom plate
             lay::paint $k metal3 [expr {$edge - 20}] [expr {$yc - 100}] [expr {$lb + 30}] [expr {$yc + 100}]
             lay::paint $k metal3 [expr {$lb - 30}] 0 [expr {$lb + 30}] [expr {$yc + 100}]
@@ -382,7 +416,7 @@ proc lay::caparray {k x0 pattern letters} {
             lassign [lindex $pts end] xb yb
             lay::paint $k metal2 [expr {$xa - 30}] [expr {$ya - 40}] [expr {$xa + 30}] [expr {$yb + 40}]
         }
-        set lv [expr {$x0 + $w3 + 420}]
+        set lv [expr {$x0 + $w3 + 820}]
         set yv [expr {$y0 + $h3 / 2}]
         lay::via $k via2 $lv $yv $::via2
         lay::paint $k metal3 [expr {$lv - 30}] 0 [expr {$lv + 30}] [expr {$yv + 30}]
@@ -411,7 +445,11 @@ proc lay::wire {} {
         set chs [lsort -integer -unique [lmap p $list {lindex $p 0}]]
         if {[llength $chs] > 1} {
             set xs [lsort -integer [lmap p $list {lindex $p 1}]]
-            lappend wanted [list $net [lindex $chs 0] [lindex $chs end] [lindex $xs [expr {[llength $xs] / 2}]]]
+            set w [list $net [lindex $chs 0] [lindex $chs end] [lindex $xs [expr {[llength $xs] / 2}]]]
+            if {$net in $::quiet} {
+                lappend w [expr {2 * $trunkp}]
+            }
+            lappend wanted $w
         }
     }
     # longest first: they have the fewest places to go
@@ -442,10 +480,29 @@ proc lay::wire {} {
         }
         dict lappend ::channels $ch [list $net $x1 $x2]
     }
+    foreach net $::quiet {
+        set where {}
+        dict for {ch ivs} $::channels {
+            set iv [lsearch -exact -index 0 -inline $ivs $net]
+            if {$iv ne {}} {
+                lappend where "$ch:[expr {([lindex $iv 2] - [lindex $iv 1]) / 200}]um"
+            }
+        }
+        puts "wires of $net: [lsort -dictionary $where], trunk at [expr {[dict get $::trunks $net] / 200.0}] um"
+    }
     set ::track [dict create]
     set ::height [dict create]
     dict for {ch ivs} $::channels {
         set t [place::tracks $ivs 160]
+        # an empty track each side of every track where an input runs
+        foreach iv $ivs {
+            if {[lindex $iv 0] in $::quiet} {
+                dict for {net i} $t {
+                    dict set t $net [expr {2 * $i}]
+                }
+                break
+            }
+        }
         dict set ::track $ch $t
         set n [expr {[tcl::mathfunc::max {*}[dict values $t]] + 1}]
         dict set ::height $ch [expr {($n + 1) * $pitch}]

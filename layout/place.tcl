@@ -143,22 +143,29 @@ proc place::tracks {intervals space} {
     return $tracks
 }
 
-# vertical trunks: each {net from to x} spans channels from..to near x; a
-# trunk keeps pitch from the blocked {x from to} and from every other trunk
-# whose channels overlap its own; gives a dict net -> x
+# vertical trunks: each {net from to x ?space?} spans channels from..to near
+# x; a trunk keeps the larger of its own and the other's space (default:
+# pitch) from the blocked {x from to} and from every other trunk whose
+# channels overlap its own; gives a dict net -> x
 proc place::trunks {wanted blocked pitch {grid 10}} {
-    set taken $blocked
+    set taken {}
+    foreach b $blocked {
+        lappend taken [concat [lrange $b 0 2] $pitch]
+    }
     set placed {}
     foreach w $wanted {
-        lassign $w net c1 c2 x
+        lassign $w net c1 c2 x space
+        if {$space eq {}} {
+            set space $pitch
+        }
         set x [expr {round(double($x) / $grid) * $grid}]
         for {set k 0} {$k < 2000} {incr k} {
             set step [expr {($k + 1) / 2 * ($k % 2 ? 1 : -1)}]
             set try [expr {$x + $step * $pitch / 2}]
             set free 1
             foreach b $taken {
-                lassign $b bx b1 b2
-                if {$b1 <= $c2 && $c1 <= $b2 && abs($bx - $try) < $pitch} {
+                lassign $b bx b1 b2 bs
+                if {$b1 <= $c2 && $c1 <= $b2 && abs($bx - $try) < max($space, $bs)} {
                     set free 0
                     break
                 }
@@ -171,7 +178,7 @@ proc place::trunks {wanted blocked pitch {grid 10}} {
             error "no room for the trunk of $net"
         }
         dict set placed $net $try
-        lappend taken [list $try $c1 $c2]
+        lappend taken [list $try $c1 $c2 $space]
     }
     return $placed
 }

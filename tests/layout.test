@@ -76,4 +76,9 @@ test layout-trunks {trunks keep their pitch from blocked wires and from each oth
     list $ok [dict get $t r]
 } -result {1 1000}
 
+test layout-trunk-space {a trunk with its own space keeps it from its neighbours} -body {
+    set t [place::trunks {{p 0 4 1000 320} {q 2 6 1000}} {} 160]
+    expr {abs([dict get $t p] - [dict get $t q]) >= 320}
+} -result 1
+
 cleanupTests
