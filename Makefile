@@ -2,7 +2,9 @@ BLOCKS := bias csa hpf integ comp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile circuits/xschemrc
 
-.PHONY: all netlist sim test tcltest signoff clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlist layout png sim test tcltest signoff clean
 
 all: netlist
 
@@ -19,6 +21,22 @@ build/readout.spice: circuits/readout.sch circuits/xschemrc build/sym/.stamp
 	grep -q '^\.subckt readout ' $@
 	! grep -q 'IS MISSING' $@
 
+# the csa's layout, drawn by its script in an empty folder
+layout: build/layout/csa.gds
+
+build/layout/csa.gds: layout/csa.tcl layout/place.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/csa.tcl </dev/null >magic.log 2>&1
+	! grep -q 'Error parsing' build/layout/magic.log || { tail -5 build/layout/magic.log; false; }
+	test -s $@
+
+# a picture of the layout for the documents
+png: doc/csa_layout.png
+
+doc/csa_layout.png: build/layout/csa.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
 sim: netlist
 	signoff sim signoff/readout.toml top --corner tt
 
@@ -27,7 +45,7 @@ test: tcltest signoff
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

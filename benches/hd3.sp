@@ -31,14 +31,15 @@ echo "gain_vpc_ac = $&gain_vpc"
 alterparam x0fs = $&x0
 reset
 
-* the bootstrap's gate node against its pmos source from vdd (R2)
-save tapp tapn vdd xdut.xcsa.xresp.g xdut.xcsa.xresn.g xdut.xhpf.xloop.xresp.g xdut.xhpf.xloop.xresn.g
+* the bootstrap's gate node against its pmos source from vdd (R2); the csa
+* is simulated from its layout, whose nets are flat: xresp/g is xresp_g
+save tapp tapn vdd xdut.xcsa.xresp_g xdut.xcsa.xresn_g xdut.xhpf.xloop.xresp.g xdut.xhpf.xloop.xresn.g
 tran 0.2u 5.2m 0 0.2u
 let hp = vecmin(v(vdd) - v(xdut.xhpf.xloop.xresp.g))
 let hn = vecmin(v(vdd) - v(xdut.xhpf.xloop.xresn.g))
 let head = (hp + hn - abs(hp - hn))/2
-let cp = vecmin(v(vdd) - v(xdut.xcsa.xresp.g))
-let cn = vecmin(v(vdd) - v(xdut.xcsa.xresn.g))
+let cp = vecmin(v(vdd) - v(xdut.xcsa.xresp_g))
+let cn = vecmin(v(vdd) - v(xdut.xcsa.xresn_g))
 let headc = (cp + cn - abs(cp - cn))/2
 let head_mv = 1e3*head
 let headc_mv = 1e3*headc

@@ -763,7 +763,7 @@ lay::row [list [lay::pairrow 1]] $middle
 set k [llength $rowtop]
 set ::top 0
 set x [lay::caparray $k 0 $mim $cfunits]
-lay::caparray $k [expr {$x + 400}] {{s t u v}} [dict create \
+lay::caparray $k [expr {$x + 400}] {{s t} {u v}} [dict create \
     s [list $c5 outp cms] t [list $c5 outn cms] \
     u [list $c10 outp avp_g] v [list $c10 outn avn_g]]
 lappend rowtop $::top
