@@ -9,15 +9,16 @@
 * inverting: inp feeds the ota's inn
 xota vdd vss inn inp oop oon outp outn vcm ib ota_core
 
-* cf, 4 units of 250 ff a side
-xcfp1 outp inp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfp2 outp inp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfp3 outp inp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfp4 outp inp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfn1 outn inn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfn2 outn inn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfn3 outn inn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfn4 outn inn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* cf, 4 units of 250 ff a side; top plate on the input, so the bottom
+* plate's capacitance to the substrate loads the output
+xcfp1 inp outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfp2 inp outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfp3 inp outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfp4 inp outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfn1 inn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfn2 inn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfn3 inn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfn4 inn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * dc feedback
 xresp outp inp nb vdd vss pres

@@ -9,18 +9,13 @@
 source [file join [file dirname [info script]] place.tcl]
 namespace eval lay {}
 
-# internal units: 5 nm
-proc lay::u {um} {
-    return [expr {int(round($um / 0.005))}]
-}
-
-set stubw 46        ;# metal1 stub, as wide as a contact column's metal
+# lengths in magic's internal units, 5 nm: stubs 0.23 um (a contact
+# column's metal1), tracks 0.38 um (over their via pads, so no notch
+# between pads), trunks 0.3 um
 set via1 52
 set via2 56
 set via3 64
-set trackw 76        ;# covers its via pads, so no notch between them
 set pitch 140       ;# metal2 tracks
-set trunkw 60
 set trunkp 160      ;# metal3 trunks
 set margin 100      ;# ring edge to channel
 set quiet {inp inn} ;# kept apart from other wires: their capacitance is noise
@@ -197,7 +192,8 @@ proc lay::device {spec} {
         ring [dict get $::cells $cell ring] parts [list [list $cell 0 0 [list $d $g $s]]]]
 }
 
-# units side by side in one well and one ring, body on the ring
+# units side by side in one well and one ring, body on the ring: 0.3 um
+# between units' diffusions, 0.6 um from them to the ring's centre line
 proc lay::group {body specs} {
     set parts {}
     set x 0
@@ -220,6 +216,9 @@ proc lay::group {body specs} {
         ring [list $x1 $y1 [expr {$x1 + $gx}] [expr {$y1 + $gy}]] parts $parts]
 }
 
+# between two rings' taps: 1 um from an nmos ring to an n-well ring; 1.8 um
+# between n-wells of two bodies (1.27 um of well spacing, 0.18 um of well
+# past each tap); else 0.3 um, where the wells of one body merge
 proc lay::gap {a b} {
     if {[dict get $a type] ne [dict get $b type]} {
         return 200
@@ -456,10 +455,6 @@ proc lay::wire {} {
     set wanted [lsort -decreasing -command {apply {{a b} {
         expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $wanted]
     set ::trunks [place::trunks $wanted $blocked $trunkp]
-    set ::spans [dict create]
-    foreach w $wanted {
-        dict set ::spans [lindex $w 0] [lrange $w 1 2]
-    }
     # intervals of each net in each channel
     set ::channels [dict create]
     set span [dict create]
@@ -511,6 +506,10 @@ proc lay::wire {} {
 
 # ---------------------------------------------------------------- drawing
 
+proc lay::tracky {ch net} {
+    expr {[dict get $::chy $ch] + ([dict get $::track $ch $net] + 1) * $::pitch}
+}
+
 proc lay::draw {ports} {
     global rowtop places paints vias pins pitch
     load csa
@@ -521,10 +520,9 @@ proc lay::draw {ports} {
     set chy [dict create]
     set nrows [llength $rowtop]
     for {set k 0} {$k < $nrows} {incr k} {
-        foreach ch [list [expr {2 * $k}]] {
-            dict set chy $ch $y
-            set y [expr {$y + ([dict exists $::height $ch] ? [dict get $::height $ch] : $pitch)}]
-        }
+        set ch [expr {2 * $k}]
+        dict set chy $ch $y
+        set y [expr {$y + ([dict exists $::height $ch] ? [dict get $::height $ch] : $pitch)}]
         lappend base $y
         set y [expr {$y + [lindex $rowtop $k]}]
         set ch [expr {2 * $k + 1}]
@@ -533,11 +531,7 @@ proc lay::draw {ports} {
             set y [expr {$y + ([dict exists $::height $ch] ? [dict get $::height $ch] : $pitch)}]
         }
     }
-    set ::ytop $y
-    proc trackY {ch net} {
-        upvar chy chy
-        expr {[dict get $chy $ch] + ([dict get $::track $ch $net] + 1) * $::pitch}
-    }
+    set ::chy $chy
     foreach p $places {
         lassign $p k cell x y
         box values 0 0 0 0
@@ -564,19 +558,15 @@ proc lay::draw {ports} {
         lassign $p ch net x layer yend
         set k [expr {$ch / 2}]
         set yend [expr {$yend + [lindex $base $k]}]
-        set yt [trackY $ch $net]
+        set yt [lay::tracky $ch $net]
         if {$layer eq "m1"} {
-            set ya [expr {min($yt, $yend) - ($yt < $yend ? 0 : -10)}]
-            set ya [expr {min($yt, $yend + ($yt < $yend ? 10 : 0))}]
-            set yb [expr {max($yt, $yend - ($yt < $yend ? 0 : 10))}]
-            box values [expr {$x - 23}] [expr {min($yt, $yend)}] [expr {$x + 23}] [expr {max($yt, $yend)}]
             if {$yt < $yend} {
                 box values [expr {$x - 23}] $yt [expr {$x + 23}] [expr {$yend + 10}]
             } else {
                 box values [expr {$x - 23}] [expr {$yend - 10}] [expr {$x + 23}] $yt
             }
             magic::paint metal1
-            box values [expr {$x - 26}] [expr {$yt - 26}] [expr {$x + 26}] [expr {$yt + 26}]
+            box values [expr {$x - $::via1 / 2}] [expr {$yt - $::via1 / 2}] [expr {$x + $::via1 / 2}] [expr {$yt + $::via1 / 2}]
             sky130::via1_draw
         } else {
             box values [expr {$x - 30}] $yt [expr {$x + 30}] [expr {$yend + 10}]
@@ -589,7 +579,7 @@ proc lay::draw {ports} {
     dict for {ch ivs} $::channels {
         foreach iv $ivs {
             lassign $iv net x1 x2
-            set yt [trackY $ch $net]
+            set yt [lay::tracky $ch $net]
             box values [expr {$x1 - 40}] [expr {$yt - 38}] [expr {$x2 + 40}] [expr {$yt + 38}]
             magic::paint metal2
         }
@@ -599,7 +589,7 @@ proc lay::draw {ports} {
         set ys {}
         dict for {ch ivs} $::channels {
             if {[lsearch -exact -index 0 $ivs $net] >= 0} {
-                lappend ys [trackY $ch $net]
+                lappend ys [lay::tracky $ch $net]
             }
         }
         set ys [lsort -integer $ys]
@@ -625,7 +615,7 @@ proc lay::draw {ports} {
             error "port $net has no wire"
         }
         lassign $where ch x1
-        set yt [trackY $ch $net]
+        set yt [lay::tracky $ch $net]
         box values $x1 [expr {$yt - 30}] [expr {$x1 + 60}] [expr {$yt + 30}]
         label $net FreeSans 0 0 0 0 c metal2
         port make $i
@@ -675,11 +665,11 @@ proc lay::pres_rest {x a b} {
         [list ${x}pd p 1 8 1 ${x}pn ${x}pn vdd vdd]]
 }
 
-# the input pair: 4 units of 5 um x 8 fingers a side (160 um) in the tail's well
+# the input pair: 4 units of 10 um x 4 fingers a side (160 um) in the tail's well
 set pair [place::pair_pattern]
 place::check [place::units $pair 1 1] {a b}
-set unit {a {xinp pl 5 0.35 8 fn inn tail tail} b {xinn pl 5 0.35 8 fp inp tail tail}
-    d {dummy pl 5 0.35 2 tail tail tail tail}}
+set unit {a {xinp pl 10 0.35 4 fn inn tail tail} b {xinn pl 10 0.35 4 fp inp tail tail}
+    d {dummy pl 10 0.35 2 tail tail tail tail}}
 proc lay::pairrow {r} {
     set specs {}
     foreach letter [lindex $::pair $r] {
@@ -701,7 +691,7 @@ set cb [lay::devcell c 7 7 1 0]
 set c10 [lay::devcell c 10 10 1 0]
 set c5 [lay::devcell c 5 5 1 0]
 set cfunits [dict create \
-    a [list $cf outp inp] b [list $cf outn inn] \
+    a [list $cf inp outp] b [list $cf inn outn] \
     c [list $cb outp rp_g] e [list $cb outn rn_g] d [list $cf vss vss]]
 # the array's middle column, over which the input pair is centred
 lassign [lay::slots $cfunits] w3 h3 sx sy
