@@ -18,7 +18,7 @@ set via3 64
 set pitch 140       ;# metal2 tracks
 set trunkp 160      ;# metal3 trunks
 set margin 100      ;# ring edge to channel
-set quiet {inp inn} ;# kept apart from other wires: their capacitance is noise
+set quiet {inp inn rp_g rn_g} ;# kept apart from other wires: inputs and bootstrapped gates
 
 # ---------------------------------------------------------------- devices
 
