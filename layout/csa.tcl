@@ -297,11 +297,6 @@ proc lay::row {specs {centre {}}} {
 
 # ---------------------------------------------------------------- mim arrays
 
-# units in slots, each slot a unit (right-aligned) and a lane on its right;
-# every active unit takes its bottom plate down the lane on metal3 and its
-# top plate down on metal4 (through the gap below its row), both to the
-# array's foot; dummies have their plates shorted and sit on a metal2 ring
-# to their net. letters: letter -> {cell top bottom}
 # a slot: the largest unit's bottom plate and a lane of 5.7 um, whose
 # metal3 keeps 1.4 um from any plate; rows 1.5 um apart
 proc lay::slots {letters} {
@@ -315,6 +310,11 @@ proc lay::slots {letters} {
     return [list $w3 $h3 [expr {$w3 + 1140}] [expr {$h3 + 300}]]
 }
 
+# units in slots, each slot a unit (right-aligned) and a lane on its right;
+# every active unit takes its bottom plate down the lane on metal3 and its
+# top plate down on metal4 (through the gap below its row), both to the
+# array's foot; dummies have their plates shorted and sit on a metal2 ring
+# to their net. letters: letter -> {cell top bottom}
 proc lay::caparray {k x0 pattern letters} {
     global cells
     lassign [lay::slots $letters] w3 h3 sx sy
