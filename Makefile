@@ -39,13 +39,14 @@ doc/csa_layout.png: build/layout/csa.gds layout/png.py
 
 # the top bench at the typical corner alone, with its figures and cycle notes
 sim: netlist layout
-	signoff sim signoff/readout.toml top --corner tt --samples 0 --at temp=27 --out build/sim
-	@cat build/sim/spec/top/*/post.log
+	@status=0; signoff sim signoff/readout.toml top --corner tt --samples 0 --at temp=27 --out build/sim \
+	  || status=$$?; cat build/sim/spec/top/*/post.log; exit $$status
 
 # the top bench on the 20 mismatch seeds at the typical corner, every seed's notes
 seeds: netlist layout
-	signoff sim signoff/readout.toml top --corner tt --samples 20 --at temp=27 --out build/seeds
-	@for log in build/seeds/spec/top/*/post.log; do echo "== $$log"; cat $$log; done
+	@status=0; signoff sim signoff/readout.toml top --corner tt --samples 20 --at temp=27 --out build/seeds \
+	  || status=$$?; for log in build/seeds/spec/top/*/post.log; do echo "== $$log"; cat $$log; done; \
+	  exit $$status
 
 # the top bench for 80 ms on seed SEED at the typical corner (samples below it stop at once)
 SEED ?= 2
