@@ -1,9 +1,10 @@
-comparator with bias: clock edges against the input's zero crossings, then power-up
+comparator with bias: clock edges against the input's zero crossings, disturbed inputs, then power-up
 
 .param f0=6k amp=0.4 voff=0.02 rsrc=20k
 .param v0={vdd} tramp=20u
+.param h2=0 h2ph=90 rr=0 tr0=1m st=0 tst=1m
 .csparam f0={f0}
-.csparam voff={voff}
+.csparam afs={amp}
 .csparam vdd={vdd}
 
 * supplies: comparator, bias and load apart, each through 1 ohm
@@ -29,8 +30,21 @@ vgi nbi 0 0
 
 * integrator output: sine about 0.44 vdd with a dc offset, through its output impedance
 vcms cms 0 pwl(0 {0.44*v0} {tramp} {0.44*vdd})
-vsp sp cms sin({voff/2} {amp} {f0} 0 0 0)
-vsn sn cms sin({-voff/2} {amp} {f0} 0 0 180)
+
+* differential dc, ramping by rr a cycle from tr0
+vdp dp cms pwl(0 {voff/2} {tr0} {voff/2} {tr0+100/f0} {voff/2+50*rr})
+vdn dn cms pwl(0 {-voff/2} {tr0} {-voff/2} {tr0+100/f0} {-voff/2-50*rr})
+vsp s1p dp sin(0 {amp} {f0} 0 0 0)
+vsn s1n dn sin(0 {amp} {f0} 0 0 180)
+
+* differential second harmonic, h2 of the fundamental
+vhp s2p s1p sin(0 {h2*amp} {2*f0} 0 0 {h2ph})
+vhn s2n s1n sin(0 {h2*amp} {2*f0} 0 0 {h2ph+180})
+
+* amplitude step by st at tst, a rising zero crossing
+vtp sp s2p sin(0 {st*amp} {f0} {tst} 0 0)
+vtn sn s2n sin(0 {st*amp} {f0} {tst} 0 180)
+
 rsp sp inp {rsrc}
 rsn sn inn {rsrc}
 cop inp 0 1p
@@ -49,7 +63,7 @@ let vh = vdd/2
 
 * steady state from the operating point: cycles 6 to 9
 tran 20n 1.6667m 0 50n
-let vid = v(inp) - v(inn) - voff
+let vid = v(inp) - v(inn) - v(dp) + v(dn)
 let k = 6
 let dr = 0
 let df = 0
@@ -115,8 +129,150 @@ else
   echo "error: a clock edge or a zero crossing was not found"
 end
 
+* disturbed cases, each from the operating point, worst cycle after the disturbance
+* hd2p and hd2m: second harmonic at -40 dBc in cosine phase, both signs
+* ramp_up and ramp_down: dc moving 5 mv a cycle from cycle 3
+* step_up and step_down: amplitude stepped 20 % at cycle 5
+* small: 10 % of full scale
+let per = 1/f0
+set tp = "$&per"
+set afs = "$&afs"
+set ci = 1
+foreach case hd2p hd2m ramp_up ramp_down step_up step_down small
+  let per = $tp
+  let h2 = 0
+  let h2ph = 90
+  let rr = 0
+  let tr0 = 1
+  let st = 0
+  let tst = 1
+  let amp = $afs
+  let k1 = 6
+  let k2 = 9
+  if $ci eq 1
+    let h2 = 0.01
+  end
+  if $ci eq 2
+    let h2 = 0.01
+    let h2ph = -90
+  end
+  if $ci eq 3
+    let rr = 5m
+    let tr0 = 2 * per
+    let k1 = 5
+    let k2 = 12
+  end
+  if $ci eq 4
+    let rr = -5m
+    let tr0 = 2 * per
+    let k1 = 5
+    let k2 = 12
+  end
+  if $ci eq 5
+    let st = 0.2
+    let tst = 4 * per
+    let k1 = 5
+    let k2 = 24
+  end
+  if $ci eq 6
+    let st = -0.2
+    let tst = 4 * per
+    let k1 = 5
+    let k2 = 24
+  end
+  if $ci eq 7
+    let amp = $afs / 10
+  end
+  let tstop = (k2 + 1) * per
+  alterparam h2 = $&h2
+  alterparam h2ph = $&h2ph
+  alterparam rr = $&rr
+  alterparam tr0 = $&tr0
+  alterparam st = $&st
+  alterparam tst = $&tst
+  alterparam amp = $&amp
+  set k1 = "$&k1"
+  set k2 = "$&k2"
+  set tstop = "$&tstop"
+  reset
+  tran 100n $tstop 0 200n
+
+  let per = 1/f0
+  let vh = vdd/2
+  let vid = v(inp) - v(inn) - v(dp) + v(dn)
+  let fail = 0
+  let k = $k1
+  let dr = 0
+  let df = 0
+  let dw = 50
+  while k le $k2
+    let ts = (k - 1.25) * per
+    let tzr = -1
+    meas tran tzr when vid=0 rise=1 from=$&ts
+    let tq = tzr - 20u
+    let tcr = -1
+    meas tran tcr when v(clk)=$&vh rise=1 from=$&tq
+    let tzf = -1
+    meas tran tzf when vid=0 fall=1 from=$&tzr
+    let tq = tzf - 20u
+    let tcf = -1
+    meas tran tcf when v(clk)=$&vh fall=1 from=$&tq
+    if tzr lt 0 or tcr lt 0 or tzf lt 0 or tcf lt 0
+      let fail = 1
+    end
+    let d1 = (tcr - tzr) * 1e6
+    let d2 = (tcf - tzf) * 1e6
+    let d3 = (tcf - tcr) / per * 100
+    if abs(d1) gt abs(dr)
+      let dr = d1
+    end
+    if abs(d2) gt abs(df)
+      let df = d2
+    end
+    if abs(d3 - 50) gt abs(dw - 50)
+      let dw = d3
+    end
+    let k = k + 1
+  end
+  let wstart = ($k1 - 1.25) * per
+  let wstop = ($k2 - 0.25) * per
+  let ncyc = $k2 - $k1 + 1
+  set dr = "$&dr"
+  set df = "$&df"
+  set dw = "$&dw"
+  set ws = "$&wstart"
+  set we = "$&wstop"
+  set ncyc = "$&ncyc"
+  set fail = "$&fail"
+
+  linearize v(clk)
+  let c = v(clk) gt vh
+  let n1 = length(c) - 1
+  let n2 = length(c) - 2
+  let step = c[1,$&n1] - c[0,$&n2]
+  let tt = time[1,$&n1]
+  let win = (tt gt $ws) and (tt lt $we)
+  let edges = mean(abs(step) * win) * length(step) / $ncyc
+
+  if $fail eq 0
+    echo "{$case}_delay_rise_us = $dr"
+    echo "{$case}_delay_fall_us = $df"
+    echo "{$case}_duty_pct = $dw"
+    echo "{$case}_edges_per_cycle = $&edges"
+  else
+    echo "error: {$case}: a clock edge or a zero crossing was not found"
+  end
+  let ci = $ci + 1
+  set ci = "$&ci"
+end
+
 * power-up: every node at 0 v, supplies ramped in 20 us
-alterparam v0=0
+alterparam h2 = 0
+alterparam rr = 0
+alterparam st = 0
+alterparam h2ph = 90
+alterparam amp = $afs
+alterparam v0 = 0
 reset
 let per = 1/f0
 let vh = vdd/2

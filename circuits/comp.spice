@@ -1,9 +1,16 @@
 .subckt comp vdd vss inp inn clk ib nb
 
-* input hpf, inverted lvt caps
-* lvt: vgs 0.55 to 0.64 v over the swing at ss_cold, 0.9 cox
-xcp inp hp inp inp sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xcn inn hn inn inn sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* input hpf, inverted native caps with the body on vss, 1.1 pf a side
+* native vt: 0.3 v of overdrive left at the crest at ss_cold, where an lvt cap falls below vth
+* each drawn as 10 fingers of 10 um with shared s/d strips
+xcp1 inp hp inp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xcp2 inp hp inp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xcp3 inp hp inp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xcp4 inp hp inp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xcn1 inn hn inn vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xcn2 inn hn inn vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xcn3 inn hn inn vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xcn4 inn hn inn vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * bleeders, 1/55 of the replica: 36 pa, 4 na boosted
 * they clamp the peaks at vdd, and the 5 mv droop between peaks is the same on both sides
