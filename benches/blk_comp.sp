@@ -1,4 +1,5 @@
 comparator with bias: clock edges against the input's zero crossings, disturbed inputs, then power-up
+.option num_threads=1
 
 .param f0=6k amp=0.4 voff=0.02 rsrc=20k
 .param v0={vdd} tramp=20u
