@@ -223,3 +223,58 @@ sum stopped at the last sample before the window's end but was divided by the wh
 pure tone on a 2 us grid read -104 dBc and the bench's tap read up to 4 dB too low (ff_hot -74.1
 instead of -72.2 dBc). The window's end is now interpolated like its start; the pure tone reads
 -118 dBc (test hd3-pure-tone).
+
+## Clock comparator, second cut
+
+**Deep n-well junction diodes break the operating point (scratch blk_comp deck, tt).** The
+input capacitors were first put in an isolated p-well with the kit's p-well to deep n-well
+diode in the schematic. That diode's model divides its series resistance (9e-10 ohm) by the
+area in um2, so a 182 um2 diode has 5e-12 ohm; ngspice 45's sparse solver then leaves about
+2e-5 A of false current at the p-well node: the input sat at 0.378 V instead of 0.80 V and the
+first 20 us took 18,571 steps instead of 431. KLU removes the error but breaks .noise, and
+the option is global. Fix: native capacitors with the body on vss (below).
+
+**Lvt input capacitors leave inversion at the crest (scratch transient, ss_cold).** With the
+body on vss the channel rises to 1.11 V at the crest, the threshold to 0.655 V against 0.564 V
+of gate-to-channel voltage, and the gate capacitance falls from 1.008 to 0.708 pF over the
+swing. Fix: nfet_03v3_nvt with the body on vss, threshold 0.14 to 0.26 V over the swing at
+ss_cold and its gate-to-channel capacitance within 2.3 % (scratch .ac at the crest and
+trough biases).
+
+**Native capacitors load the integrator four times more (scratch .ac, tt).** Drawn as single
+fingers, their source and drain junctions gave 0.44 pF a side at the comparator's input.
+Fix: ten fingers of 10 um with shared strips, 0.31 pF a side (against 75 fF for the lvt
+capacitors of the first cut).
+
+**Edges past 1 us under mismatch in the disturbed cases (blk_comp, tt, 10 fixed seeds).**
+The ramp_up case's falling edge reached 1.19 us on seed 4 and the step_up case's falling edge
+-1.03 us on seed 10; every other case and seed stayed inside 1 us and 48.5 to 51.5 %. Cause:
+the peak-clamp high-pass moves the edges by 0.73 to 0.92 us in these cases at nominal, and
+about 3 mV sigma of comparator offset (mostly its NMOS mirror load) adds 0.1 to 0.15 us.
+A larger mirror with a clamp on its output (scratch, 8 seeds) cut 0.07 us and added 0.2 uA,
+and seed 4 still reached 1.03 us. Not fixed: the cases are rows at every corner without
+mismatch, where they hold; a lower offset and a dc restore with smaller step and ramp shifts
+are both needed before a mismatch row could hold.
+
+## Charge amplifier layout
+
+**DRC on the first build (signoff run signoff/csa.toml).** The capacitor lanes' metal3 lines
+sat 0.35 um from the MIM bottom plates where 1.2 um (KLayout) and 1.34 um (Magic) are needed
+(capm.2b_a, capm.11, m3.3cd), and via pads stuck out of 0.3 um metal2 tracks, leaving 0.115 um
+notches (m2.2). Fix: 5.7 um lanes whose metal3 stays 1.4 um from every plate, and 0.38 um
+tracks that cover the pads.
+
+**LVS refused the schematic's wire-load capacitors.** Fix: the drawn CSA has none.
+
+**Gain error past its limit on the extraction (chain, ff_hot).** -2.43 %: the metal4 over each
+Cf unit's top plate was extracted as 11.4 fF to the bottom plate, 4.6 % more Cf. Fix: the
+top-plate contact cut to a 1.8 um strip at the lane side (0.35 fF a unit left) and the input
+and output lines placed apart (inp to outp from 47 fF to 3.4 fF); -1.36 % at ff_hot.
+
+**Noise bench voided on the extraction (noise, tt).** Its contribution lines named devices
+that the extraction renumbers. Fix: the bench prints the input-referred noise and charge
+noise only.
+
+**hd3 bench's gate probes not found on the extraction.** Inner nets of the drawn CSA are
+reached by their flat names (xdut.xcsa.xresp_g), because probes are translated one level
+below the deck's top instance only. With --schematic those two probes are not found.
