@@ -278,3 +278,44 @@ noise only.
 **hd3 bench's gate probes not found on the extraction.** Inner nets of the drawn CSA are
 reached by their flat names (xdut.xcsa.xresp_g), because probes are translated one level
 below the deck's top instance only. With --schematic those two probes are not found.
+
+## The integrator's dc servo, second round
+
+**Fourth attempt at the sine's dc: a sense chain of eight elements (plan review, not
+built).** Each output would be sensed through eight pseudo-resistor elements split by equal
+capacitors, 50 mV of the swing on each. The plan's review (doc/design_review.rst, R19 to R28)
+showed by element-level scratch runs that each element's floating well holds its middle node
+so that it no longer follows the swing (it rectified 1.5 pA at ff, 70 C, about 30 mV), that
+the gates' dc ladder and the chain's start-up have no workable dc path, and that well leakage
+adds up along the chain. Cause: a Gohm element across the 6 kHz swing. Withdrawn.
+
+**Fifth attempt: a notched sense (plan review and scratch runs of blk_integ's stimulus, not
+built).** A copy of R from each output and a copy of C from the opposite follower output
+give a node y with the output's dc and, at tt, 27 mV of residual 6 kHz (differential). The
+notch sits at 1/(R C), which moves from 0.77 to 1.27 times its nominal over the corners while
+the signal stays at 6 kHz: the residual was 102 to 151 mV a side at ss_cold, ff_hot and their
+temperature crossings (review R29 and the design study's scratch runs), enough for any MOS
+element after y to rectify 7 to 13 mV of dc under mismatch or to lose its value by a factor
+of up to 50. Withdrawn.
+
+**Sixth attempt: sampling the sine at its peaks (design study, scratch runs, not built).** The
+tap's zero crossings fall at the sine's peaks, so the mean of a positive and the next negative
+peak is the sine's dc at any corner and amplitude. With an ideal tap and behavioural timing the
+study gave a loop margin of 60 degrees (a discrete model), phase 89.7 to 89.9 degrees, and a
+settled sine dc of 1.9 mV rms over 10 seeds at tt, but the cycle mean still moved by more than
+2 mV over the measured window on 8 of 10 seeds (1.7 to 4.3 mV), and with the real HPF the window
+means reached -8.3 and -14.3 mV on seeds 1 and 2. Cause, found by the study: under mismatch the
+HPF's bootstrapped pseudo-resistors move the tap's dc by up to 4.2 mV over the measured cycles
+(whole-readout scratch runs, tt, seeds 1 to 3, up to 1.3 mV/ms), the follower passes that, and
+the integrator turns it into a sine ramp of about 38 mV/ms for each mV, which a servo that
+keeps its 6 kHz lead and sampling delay in budget (crossing up to about 400 Hz) cannot hold to
+2 mV. Not built: it needs a comparator on the tap and transistor timing, and the tap's drift
+would still break the window under mismatch. The HPF's drift is a finding of its own (the tap's
+dc must hold to about 0.05 mV/ms over the window).
+
+**The first cut's servo rings at nominal too (signoff run signoff/readout.toml, the drawn CSA,
+top bench at 9 PVT points, before the fifth version).** Without mismatch the sine's cycle
+mean swings at about 250 Hz through the measured window: 2.3 to 9.7 mV of drift (the top
+measurement's new 2 mV drift check refuses every point) and cycle means up to 8.4 mV. Cause:
+its loop is two integrators with a few degrees of margin (design review R11). Fix: the fifth
+version (below).
