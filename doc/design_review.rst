@@ -243,3 +243,56 @@ followed y with one pseudo-resistor into ct. It was withdrawn.
      - low
      - Degenerated sinks; the term carried into the jitter estimate.
      - the jitter estimate
+
+A fourth plan, sampling the sine at its peaks (the tap's zero crossings), was studied by
+scratch simulation and not put to review: under mismatch the tap's own dc drift, from the HPF's
+pseudo-resistors, broke the 2 mV window on 8 of 10 seeds with an ideal servo (doc/failures.md).
+
+The fifth plan keeps the first cut's low-pass sense, ct and gm2, passes a share of each output
+around its sense to m through a capacitor (a zero below the crossing), and raises the sense's
+time constant with standard-threshold elements. It states that under mismatch the sense's and
+the follower's rectification and the tap's drift stay open. Its review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - A detection bias that rises with slope steps leaves the integrator a dc offset of up to
+       amplitude/(2 pi 10) while it rises; a servo whose time constants (1 to 3 ms) match the
+       ramp's 1.67 ms leaves half of its correction behind as an error in the window: 4.1 mV
+       of drift at tt in a scratch model (a raised-cosine rise, as the top bench uses, gives
+       at most 1.1 mV).
+     - high
+     - A slower servo: a share of 0.005 to 0.006 and a sense time constant of 1.5 s or more
+       (0.8 to 1.7 mV of drift, 0.24 to 0.38 degree of lead, 59 degrees of margin).
+     - top at every point (the drift check), pm_servo
+   * - R36
+     - The element's well tie decides its behaviour on the swing: wells on the middle node
+       conduct 22 to 78 pA through their p+ junctions and drop the effective resistance to
+       7 Gohm (32.8 degrees of margin under signal); wells on vdd shift m's common mode up by
+       175 to 195 mV and leave 0.22 V for gm2's tail at ss_cold.
+     - medium
+     - Each half's well on its own outer end (m moves by 1 mV or less; effective resistance
+       about ten times the small-signal value under the swing).
+     - top, blk_integ, pm_servo
+   * - R37
+     - The lead at 6 kHz is g a whatever the sense's time constant, and g runs from 0.68 to
+       1.11 over the corners: 0.90 to 1.46 degrees with the plan's share.
+     - low
+     - The share sized at the largest g; the lead booked corner by corner.
+     - phase at every point
+   * - R38
+     - At power-up m's common mode sees only the feed-through capacitance and must charge
+       about 0.3 V through elements limited to pA: about 30 ms; a one-sided bottom plate of
+       ct turns that step into a differential error; the line feeding gm2's tail was not
+       stated.
+     - medium
+     - ct as two antiparallel halves; m's common mode precharged while the nb lines are
+       boosted; gm2's tail and any sinks on one line.
+     - startup at every corner
