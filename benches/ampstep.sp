@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save q sinp sinn
-tran 0.5u 6.6667m 0 0.5u
+tran 1u 6.6667m 0 1u
 wrdata ampstep.dat v(q) v(sinp) v(sinn)
 .endc
 .end

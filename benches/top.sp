@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save q tapp tapn sinp sinn clk vsup#branch vcfm#branch
-tran 0.5u 5.8m 0 0.5u
+tran 1u 5.8m 0 1u
 wrdata top.dat v(q) v(tapp) v(tapn) v(sinp) v(sinn) v(clk) i(vsup) i(vcfm)
 .endc
 .end

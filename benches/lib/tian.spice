@@ -7,10 +7,6 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-op
-let vop = v(outp)
-let von = v(outn)
-echo "op: outp $&vop outn $&von"
 
 * differential: voltage, then current injection, n side in antiphase
 alter @vtp[acmag] = 1
