@@ -17,7 +17,7 @@ xhpf vdd 0 qp qn tapp tapn vcm ib_hpf nb_hpf hpf
 xtap tapp tapn 0 tapload
 
 * integrator with the follower's ota outputs split from its output nodes
-xdut vdd 0 tapp tapn oop oon outp outn sinp sinn sinp sinn vcm ib_int nb_int integ_loop
+xdut vdd 0 tapp tapn oop oon outp outn sinp sinn sinp sinn vgp vgn vgp vgn vcm ib_int nb_int integ_loop
 vtp outp oop dc 0 ac 0
 vtn outn oon dc 0 ac 0
 itp 0 outp dc 0 ac 0

@@ -17,7 +17,7 @@ xhpf vdd 0 qp qn tapp tapn vcm ib_hpf nb_hpf hpf
 xtap tapp tapn 0 tapload
 
 * integrator with its ota outputs split from the sine nodes
-xdut vdd 0 tapp tapn bufp bufn bufp bufn oop oon outp outn vcm ib_int nb_int integ_loop
+xdut vdd 0 tapp tapn bufp bufn bufp bufn oop oon outp outn vgp vgn vgp vgn vcm ib_int nb_int integ_loop
 vtp outp oop dc 0 ac 0
 vtn outn oon dc 0 ac 0
 itp 0 outp dc 0 ac 0

@@ -28,7 +28,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save q tapp tapn clk vcfm#branch
-tran 1u 25m 0 1u uic
+* 4 us steps at most, 42 a cycle: the tap's peak within 0.3 %, the clock's period judged
+* to 1 %; the comparator's edges still take the short steps they need
+tran 4u 25m 0 4u uic
 wrdata startup.dat v(q) v(tapp) v(tapn) v(clk) i(vcfm)
 .endc
 .end

@@ -296,3 +296,17 @@ the follower's rectification and the tap's drift stay open. Its review:
      - ct as two antiparallel halves; m's common mode precharged while the nb lines are
        boosted; gm2's tail and any sinks on one line.
      - startup at every corner
+
+The fifth plan as built
+-----------------------
+
+The fifth plan was built with the sizing its review recommended (R35: a share of 0.007 and a
+sense time constant of about 1.5 s), and it failed the drift check at nominal: the tap's own dc
+relaxes by 0.1 to 0.4 mV/ms after the detection bias has risen, and a servo that slow turns
+that into a sine ramp through the whole window (doc/failures.md, third round). The loop was
+then resized within the same architecture, the opposite way to R35: g about 2, a about 0.03,
+ts in tens of ms, a crossing of 250 to 550 Hz with 55 degrees or more, the servo's 3 to 4.6
+degrees of lead at 6 kHz booked against the chain's lag with a lag trim at R's midpoint in
+place of the capacitor across R. The resizing was not put to a new review; the rows that
+judge it are servo_dm and servo_cm (pm_servo), phase and function at every point (with the
+drift check), the amplitude-step bench, startup, and the mismatch rows.

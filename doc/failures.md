@@ -319,3 +319,40 @@ mean swings at about 250 Hz through the measured window: 2.3 to 9.7 mV of drift 
 measurement's new 2 mV drift check refuses every point) and cycle means up to 8.4 mV. Cause:
 its loop is two integrators with a few degrees of margin (design review R11). Fix: the fifth
 version (below).
+
+## The integrator's dc servo, third round
+
+**The fifth version as planned is too slow for the bench's start (scratch runs of the top
+bench at tt, 27 C, the drawn CSA; the comparator in place and replaced by its input
+capacitance).** With a share a = 0.007 and a sense time constant near 1.5 s (g 0.66, crossing
+30 Hz, 81 degrees of margin in pm_servo at tt) the sine's cycle mean climbed by 1.1 mV a cycle
+through the whole measured window: 21 mV of drift with the comparator replaced, 10.6 mV with
+it. Cause: the tap's differential dc is not constant after the detection bias has risen. At
+every corner without mismatch it relaxes by 0.1 to 0.4 mV/ms through the window (tt, ss_cold
+and ff_hot at 0 C; a CSA and HPF deck with the resonator's sign reversed gives the opposite
+sign, so it is mostly the start's transient held by the pseudo-resistor nodes, not an
+asymmetry of the circuit; that deck at reltol 1e-5 gives the same figures within 0.1 mV, and
+the whole readout at ff_hot, 0 C at reltol 1e-5 gives 0.95 mV of tap drift over the window
+against 1.22 mV at the sign-off's 1e-4, so it is mostly not numerical).
+The integrator turns each mV of it into about 38 mV/ms, and a servo whose zero sits near
+5 Hz answers in tens of ms. A linear model of the loop fed with the recorded tap reproduced
+the run (35 mV) and located the working region: the figure that matters is the settling time
+constant a ts, which the lead g a at 6 kHz and the margin tie together, so only more lead
+makes the servo faster. Fix: g about 2 (gm2's tail from 16 to 80 nA), ct from 8 to 2 pF, a
+about 0.03, the sense elements' current 25 times larger; crossing 250 to 550 Hz with 55
+degrees or more; the capacitor across R (1.15 degrees of lead) removed and a 250 fF lag trim
+at R's midpoint added, so that the servo's lead (3 to 4.6 degrees) leaves the phase near 90.
+
+**Intermediate tunings (scratch runs, whole readout, no mismatch).** Each was one sizing of
+the same loop, judged by pm_servo at ff_hot (its shortest ts) and the top bench at ss_cold,
+0 C and ff_hot, 0 C (the worst drift). The drift is the top measurement's own figure where it
+refused the window, else that of a scratch script over the same cycles 15 to 34:
+
+| g | a | margin at ff_hot | drift at ss_cold, 0 C | drift at ff_hot, 0 C | phase at ff_hot, 0 C |
+|---|---|---|---|---|---|
+| 1.4 | 0.027 | 50 deg | 2.33 mV (refused) | 1.03 mV at 70 C | 90.87 deg at 70 C |
+| 2.1 | 0.017 | 63 deg | 2.68 mV (refused) | not run | not run |
+| 2.1 | 0.022 | 61 deg | 2.05 mV (refused) | 2.67 mV (refused) | not read |
+| 2.1 | 0.03, ts halved | 53 deg | not run | 1.36 mV | 92.43 deg |
+| 2.1 | 0.025, ts as below | 52 deg | 1.42 mV | not run | not run |
+| 2.1 | 0.03 (the kept sizing, before the trim) | 62 deg | 1.14 mV | 1.63 mV | 92.36 deg |
