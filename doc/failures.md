@@ -356,3 +356,14 @@ refused the window, else that of a scratch script over the same cycles 15 to 34:
 | 2.1 | 0.03, ts halved | 53 deg | not run | 1.36 mV | 92.43 deg |
 | 2.1 | 0.025, ts as below | 52 deg | 1.42 mV | not run | not run |
 | 2.1 | 0.03 (the kept sizing, before the trim) | 62 deg | 1.14 mV | 1.63 mV | 92.36 deg |
+
+**The resized servo under mismatch (make seeds on commit e0d9a87: the top bench on the 20
+seeds at tt).** The top measurement refuses 18 of the 20 windows: the sine's cycle mean moves
+by 2.71 to 17.95 mV over the measured cycles. Each seed's sine settles towards a dc of its own
+(-28.3 mV on seed 5 to +24.7 mV on seed 16 at the record's end, read by a scratch script over
+the records) with a time constant of 2 to 4 ms, so the window catches the approach; the two
+seeds read (7 and 11) sit at 6.9 and 10.6 mV. Cause: the sense keeps two halves across the
+swing (each sees about 190 mV, some 7 UT, and saturates), so a mismatch of the halves
+rectifies the swing into the servo's set point, as the fifth plan stated; the tap's own drift
+under mismatch (up to 5 mV over the window) adds to it. Not fixed: a sense that is linear over
+the swing (review R12) is the next step; the rows stay in signoff/pending.
