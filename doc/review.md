@@ -1,14 +1,15 @@
 # Review table
 
-Each finding of the plan's design review and of its second reading, with the run or test that
-covers it and where it stands. The figures come from `signoff run signoff/readout.toml` on the
-commit named in the README's results section, unless a row names another run.
+Each finding of the plan's design review, of its second reading and of the review of the first
+cut, with the run or test that covers it and where it stands. Figures quoted in rows R1 to R9
+and S1 to S4 come from `signoff run signoff/readout.toml` on commit 3e799d4 (the first cut);
+the later rows name their runs; doc/results.md holds the last sign-off run, row by row.
 
 | finding | covered by | status |
 |---|---|---|
 | R1 integrator leak rectifies or saturates | phase (transient, 9 PVT points), phase_mm (20 seeds) | met at 9 PVT points (88.4 to 89.2 deg) and under mismatch (phase_mm 88.7 to 89.2 deg); the servo that replaced the leak still lets the sine's dc drift under mismatch (S1) |
 | R2 bootstrap gate leaves its source's compliance | hd3 at every corner; hd3 prints gate_headroom_csa_mv and gate_headroom_hpf_mv | met: hd3 -90.8 to -72.2 dBc over the corners; the gate headroom figures are printed by the hd3 bench |
-| R3 standard-Vt pairs without headroom at ss_cold | every row at ss_cold; headroom table from a named run | every row met at ss_cold at 0, 27 and 70 C; the headroom table is pending (headroom_table) |
+| R3 standard-Vt pairs without headroom at ss_cold | every row at ss_cold; headroom table from a named run | every row met at ss_cold at 0, 27 and 70 C; the headroom table is doc/headroom.md (make headroom, ss_cold, schematic): every OTA device keeps 63 mV or more of Vds - Vdsat at the full-scale crest and trough, the least on the follower's fold current sources (xtopp, xtopn) |
 | R4 top bench starts off the orbit | settle check in meas/top.tcl; tests top-decaying-offset, settled-decaying-offset, top-off-orbit | met: every measured cycle at the 9 PVT points passed the settle check |
 | R5 tap judged against a fixed 2 V/pC | Cf simulated in the top and chain decks; function at ss_cold and ff_hot; test top-tap-corner-cf | met: function 20 of 20 cycles at ss_cold and ff_hot, each judged against its corner's Cf |
 | R6 integrator's R loads the tap | capacitive unity buffer ahead of R; gain_cf, gain_cf_mm, pm_buf rows | met: gain_cf -1.03 to -0.49 %, gain_cf_mm -0.69 to -0.49 %, pm_buf 62.6 deg or more |
@@ -20,11 +21,11 @@ commit named in the README's results section, unless a row names another run.
 | S3 leak cannot meet offset and phase together | servo in place of a leak; sine_dc_mm, phase_mm, phase | partly met: no dc gain from offset, but the servo's sense rectifies at full swing (S1) |
 | S4 difference-pair CMFB loses control at full swing | capacitive-average CMFB; tap_cm_mm, tap_amp_mm (20 seeds) | met: tap common mode 1.4 to 28.5 mV peak to peak and tap amplitude -0.65 to -0.37 % over 20 seeds |
 | R10 main function under mismatch unjudged | function_mm (project row, top.cycles_ok at 20 seeds) | open: see signoff/pending (function_mm); at tt without mismatch 20 of 20 cycles |
-| R11 servo loop with little margin, unmeasured | pm_servo (servo_dm, servo_cm at every corner and 0, 27, 70 C); ampstep bench (ampstep_phase, ampstep_sine_mean, ampstep_size at every corner) | see the results table of the README for servo_dm, servo_cm and the ampstep rows |
+| R11 servo loop with little margin, unmeasured | pm_servo (servo_dm, servo_cm at every corner and 0, 27, 70 C); ampstep bench (ampstep_phase, ampstep_sine_mean, ampstep_size at every corner) | see doc/results.md for servo_dm, servo_cm and the ampstep rows |
 | R12 servo's sense rectifies the swing | sine_dc_mm, delay_rise_mm, delay_fall_mm, duty_mm, function_mm (20 seeds) | open: the sense keeps two halves on the swing (the fifth plan's stated limit); under mismatch the sine's dc settles up to tens of mV from zero; see signoff/pending |
 | R13 transient figures from a drifting window | meas/top.tcl refuses a window whose cycle mean moves by more than 2 mV (tests/top.test, top-drifting-window); `make settle` (doc/settle.md) | the check is in place and refuses most seeds at tt; met at the corners without mismatch; the 80 ms run is recorded in doc/settle.md |
-| R14 stability benches with stand-in loads | pm_buf and pm_int load the sine with the comparator; pm_hpf fed by the CSA; every pm bench biased by the bias block; pm_csa simulates the drawn CSA through its break ports; meas/loop.tcl takes the worst of all unity crossings (tests/loop.test) | see the README's results table for the pm rows |
-| R15 comparator capacitors not buildable as simulated | native nfet_03v3_nvt capacitors with the body on vss, in inversion over the swing at ss_cold; blk_comp and top rows at every corner | met at every corner (README results) |
+| R14 stability benches with stand-in loads | pm_buf and pm_int load the sine with the comparator; pm_hpf fed by the CSA; every pm bench biased by the bias block; pm_csa simulates the drawn CSA through its break ports; meas/loop.tcl takes the worst of all unity crossings (tests/loop.test) | see doc/results.md for the pm rows |
+| R15 comparator capacitors not buildable as simulated | native nfet_03v3_nvt capacitors with the body on vss, in inversion over the swing at ss_cold; blk_comp and top rows at every corner | see doc/results.md (the comp_* and top rows) |
 | R16 comparator's high-pass a peak clamp | blk_comp cases hd2p, hd2m, ramp_up, ramp_down, step_up, step_down, small as rows comp_*_{rise,fall,duty} at every corner | met at every corner without mismatch; under mismatch (10 seeds, outside CI) ramp_up and step_up move an edge by up to 1.19 us, recorded in doc/failures.md |
 | R17 measurements pass broken records | tests/top.test, tests/startup.test, tests/wave.test (doubled edge, tap phase against q, stopped clock, tap far from 2q/Cf, nan and inf, tap_err_pct, sine_dc_mv, tap_cm_pp_mv, missing column, post failure exit, off-grid crossing) | met: each case has its tcltest, and make tcltest passes |
 | R18 mismatch at the low-supply crossings | `make crossings` (doc/crossings.md) | see doc/crossings.md |
