@@ -30,7 +30,9 @@ option numdgt=9
 let seed = $rndseed
 if seed = settle_seed
   save q tapp tapn sinp sinn vcfm#branch
-  tran 1u $&settle_stop 0 1u
+  * 4 us steps at most (42 a cycle), as the start-up bench: 80 ms at the top bench's 1 us
+  * takes about 105 minutes of one core; the figures are a cycle's peak and dc every 10 ms
+  tran 4u $&settle_stop 0 4u
   wrdata settle.dat v(q) v(tapp) v(tapn) v(sinp) v(sinn) i(vcfm)
   echo "followed = 1"
 else

@@ -367,3 +367,12 @@ swing (each sees about 190 mV, some 7 UT, and saturates), so a mismatch of the h
 rectifies the swing into the servo's set point, as the fifth plan stated; the tap's own drift
 under mismatch (up to 5 mV over the window) adds to it. Not fixed: a sense that is linear over
 the swing (review R12) is the next step; the rows stay in signoff/pending.
+
+**The resized servo at the slow-cold crossing with the passives low (make crossings on commit
+9e69f5a, the top bench at ss, 1.62 V, 0 C, res and cap low).** Without mismatch the top
+measurement refuses the window: the sine's cycle mean climbs by 0.25 mV a cycle through it,
+5.62 mV in all, while the tap's dc drifts by 0.7 mV; on the 20 seeds it refuses every window
+(up to 38 mV). The same corner with res and cap high (ss_cold, a sign-off corner) passes with
+about 1.1 mV. Cause: the servo's settling time constant a ts is longest there, and the tap's
+drift at that crossing is about that of ss_cold. Not fixed; listed in signoff/pending
+(crossings). The blocks' own benches pass at all four crossings (doc/crossings.md).

@@ -23,7 +23,7 @@ the later rows name their runs; doc/results.md holds the last sign-off run, row 
 | R10 main function under mismatch unjudged | function_mm (project row, top.cycles_ok at 20 seeds) | open: see signoff/pending (function_mm); at tt without mismatch 20 of 20 cycles |
 | R11 servo loop with little margin, unmeasured | pm_servo (servo_dm, servo_cm at every corner and 0, 27, 70 C); ampstep bench (ampstep_phase, ampstep_sine_mean, ampstep_size at every corner) | see doc/results.md for servo_dm, servo_cm and the ampstep rows |
 | R12 servo's sense rectifies the swing | sine_dc_mm, delay_rise_mm, delay_fall_mm, duty_mm, function_mm (20 seeds) | open: the sense keeps two halves on the swing (the fifth plan's stated limit); under mismatch the sine's dc settles up to tens of mV from zero; see signoff/pending |
-| R13 transient figures from a drifting window | meas/top.tcl refuses a window whose cycle mean moves by more than 2 mV (tests/top.test, top-drifting-window); `make settle` (doc/settle.md) | the check is in place and refuses most seeds at tt; met at the corners without mismatch; the 80 ms run is recorded in doc/settle.md |
+| R13 transient figures from a drifting window | meas/top.tcl refuses a window whose cycle mean moves by more than 2 mV (tests/top.test, top-drifting-window); `make settle` (doc/settle.md) | the check is in place and refuses most seeds at tt; met at the corners without mismatch; the 80 ms run (seed 5, whose sine dc at the end of the 5.8 ms record is the largest of the 20, -28.3 mV in make seeds on commit e0d9a87) is recorded in doc/settle.md |
 | R14 stability benches with stand-in loads | pm_buf and pm_int load the sine with the comparator; pm_hpf fed by the CSA; every pm bench biased by the bias block; pm_csa simulates the drawn CSA through its break ports; meas/loop.tcl takes the worst of all unity crossings (tests/loop.test) | see doc/results.md for the pm rows |
 | R15 comparator capacitors not buildable as simulated | native nfet_03v3_nvt capacitors with the body on vss, in inversion over the swing at ss_cold; blk_comp and top rows at every corner | see doc/results.md (the comp_* and top rows) |
 | R16 comparator's high-pass a peak clamp | blk_comp cases hd2p, hd2m, ramp_up, ramp_down, step_up, step_down, small as rows comp_*_{rise,fall,duty} at every corner | met at every corner without mismatch; under mismatch (10 seeds, outside CI) ramp_up and step_up move an edge by up to 1.19 us, recorded in doc/failures.md |
