@@ -82,7 +82,8 @@ crossings: netlist layout
 	  echo "high (signoff/outside/outside.toml), schematic and drawn CSA as in readout.toml, and the top"; \
 	  echo "bench on its 20 mismatch seeds at the two crossings with res and cap low."; echo; \
 	  tclsh meas/crossings.tcl build/crossings-ss.log build/crossings-ff.log \
-	    build/crossings-ss_top.log build/crossings-ff_top.log || exit 1; } > build/crossings.md && \
+	    build/crossings-ss_top.log build/crossings-ff_top.log \
+	    build/crossings/ss_top/spec/top build/crossings/ff_top/spec/top || exit 1; } > build/crossings.md && \
 	mv build/crossings.md doc/crossings.md; exit $$status
 
 # the ss_cold full-scale headroom of every ota device into doc/headroom.md (schematic)

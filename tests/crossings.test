@@ -19,4 +19,21 @@ test crossings-empty {a log with no run fails} -setup {
     crossings::runs $empty
 } -returnCodes error -match glob -result {*holds no run}
 
+test crossings-posts {each run folder gives its figures, or its error when it has none} -setup {
+    set dir [makeDirectory top]
+    makeDirectory [file join top ss_sample_1]
+    makeDirectory [file join top ss_sample_2]
+    makeFile "note: cycle 3: sine mean 0.0081 v\ncycles_ok = 19\nduty_pct = 50.2" [file join top ss_sample_1 post.log]
+    makeFile "top: not settled" [file join top ss_sample_2 post.log]
+} -body {
+    crossings::posts $dir
+} -result {{ss_sample_1 {cycles_ok=19, duty_pct=50.2}} {ss_sample_2 {top: not settled}}}
+
+test crossings-posts-missing {a run folder without its post.log fails} -setup {
+    set dir [makeDirectory bare]
+    makeDirectory [file join bare run_1]
+} -body {
+    crossings::posts $dir
+} -returnCodes error -match glob -result {*has no post.log}
+
 cleanupTests

@@ -374,5 +374,8 @@ measurement refuses the window: the sine's cycle mean climbs by 0.25 mV a cycle 
 5.62 mV in all, while the tap's dc drifts by 0.7 mV; on the 20 seeds it refuses every window
 (up to 38 mV). The same corner with res and cap high (ss_cold, a sign-off corner) passes with
 about 1.1 mV. Cause: the servo's settling time constant a ts is longest there, and the tap's
-drift at that crossing is about that of ss_cold. Not fixed; listed in signoff/pending
-(crossings). The blocks' own benches pass at all four crossings (doc/crossings.md).
+drift at that crossing is about that of ss_cold. At ff, 1.62 V, 70 C with res and cap low the
+nominal passes (phase 91.09 degrees, tap common mode 21 mV peak to peak) and all 20 seeds are
+refused, with 11 to 132 mV of drift: the mismatch failure above, larger there. Not fixed;
+listed in signoff/pending (crossings). The blocks' own benches pass at all four crossings
+(doc/crossings.md).

@@ -28,7 +28,7 @@ the later rows name their runs; doc/results.md holds the last sign-off run, row 
 | R15 comparator capacitors not buildable as simulated | native nfet_03v3_nvt capacitors with the body on vss, in inversion over the swing at ss_cold; blk_comp and top rows at every corner | see doc/results.md (the comp_* and top rows) |
 | R16 comparator's high-pass a peak clamp | blk_comp cases hd2p, hd2m, ramp_up, ramp_down, step_up, step_down, small as rows comp_*_{rise,fall,duty} at every corner | met at every corner without mismatch; under mismatch (10 seeds, outside CI) ramp_up and step_up move an edge by up to 1.19 us, recorded in doc/failures.md |
 | R17 measurements pass broken records | tests/top.test, tests/startup.test, tests/wave.test (doubled edge, tap phase against q, stopped clock, tap far from 2q/Cf, nan and inf, tap_err_pct, sine_dc_mv, tap_cm_pp_mv, missing column, post failure exit, off-grid crossing) | met: each case has its tcltest, and make tcltest passes |
-| R18 mismatch at the low-supply crossings | `make crossings` (doc/crossings.md) | see doc/crossings.md |
+| R18 mismatch at the low-supply crossings | `make crossings` (doc/crossings.md) | open: every block bench passes at the four crossings; the top bench without mismatch passes at ff, 1.62 V, 70 C and is refused by the drift check at ss, 1.62 V, 0 C (5.62 mV); with mismatch every seed is refused at both (signoff/pending: crossings) |
 | S5 HPF's pseudo-resistors drift the tap's dc | top under mismatch (the drift check), doc/settle.md | open: the tap's dc moves by up to several mV over the window under mismatch and by 0.1 to 0.4 mV/ms at nominal (doc/failures.md, third round) |
 
 The servo's plan reviews (R19 to R38) are tabled with their coverage in doc/design_review.rst.
