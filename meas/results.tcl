@@ -26,6 +26,17 @@ proc results::rows {file} {
     return $rows
 }
 
+# the spec check's notes (stretch rows, which cells were simulated from their netlists)
+proc results::notes {file} {
+    set f [open $file r]
+    set report [json::json2dict [read $f]]
+    close $f
+    if {![dict exists $report checks spec notes]} {
+        return {}
+    }
+    return [lsort -unique [dict get $report checks spec notes]]
+}
+
 proc results::table {file} {
     set out "| row | status | figure, limit, where and range (the sign-off's words) |\n|---|---|---|\n"
     foreach row [rows $file] {
@@ -33,6 +44,13 @@ proc results::table {file} {
         # a pipe would break the table; the report's paths are the run's own folders
         set text [string map {| /} $text]
         append out "| $name | $status | $text |\n"
+    }
+    set notes [notes $file]
+    if {[llength $notes] > 0} {
+        append out "\nThe sign-off's notes on these rows:\n\n"
+        foreach note $notes {
+            append out "- $note\n"
+        }
     }
     return $out
 }

@@ -23,4 +23,10 @@ test results-no-rows {a spec check with no rows fails} -setup {
     results::rows $file
 } -returnCodes error -match glob -result {*lists no rows}
 
+test results-notes {the spec check's notes follow the table, each once} -setup {
+    set file [makeFile {{"checks": {"spec": {"items": [{"name": "a", "status": "pass", "text": "1"}], "notes": ["x: from the netlist", "x: from the netlist", "stretch row b, missed"]}}}} notes.json]
+} -body {
+    string range [results::table $file] [string first "\n\nThe" [results::table $file]] end
+} -result "\n\nThe sign-off's notes on these rows:\n\n- stretch row b, missed\n- x: from the netlist\n"
+
 cleanupTests

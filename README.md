@@ -72,7 +72,12 @@ the worst seed (doc/settle.md).
     make png        # the layout's picture, doc/csa_layout.png
     make results RUN=DIR   # doc/results.md from the sign-off reports in DIR (build/signoff)
 
-`make test` is the project's test command and the one that CI runs (.ci/run).
+`make test` is the project's test command and the one that CI runs (.ci/run). CI prints its
+whole time and the CPU time of all its runs. On commit 9e69f5a (a clean clone, 8 cores, with
+runs outside CI sharing the machine) it took 4958 s and 397 minutes of CPU, against an aim of
+150 minutes so that a 2-core machine ends inside 120: the top bench's 30 runs (9 PVT points,
+the typical corner and 20 mismatch seeds, about 6 to 9 minutes each) are half of it, the
+start-up bench's 3 runs about a seventh. That aim is not met; it is listed in signoff/pending.
 
 The project needs these tools on the PATH: ngspice, xschem, Magic, KLayout, tclsh with tcllib
 and tcltest, make, and `signoff`, the sign-off command, which judges the benches against the
