@@ -142,7 +142,8 @@ xnrd nr nr vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=
 * the sense element: halves of one 0.42/1 std-vt unit, each gate one replica
 * vsg from its own outer end and each well on its own outer end; the replicas
 * are 20 separate units, so each unit carries the halves' saturation current,
-* about 0.5 pa (narrow units carry 5 to 100 times their share of a wide one);
+* about 14 pa, the sink's 275 pa over 20 units (narrow units carry 5 to 100
+* times their share of a wide one);
 * l=1 keeps that vsg low: the driven gate stays above vss at the trough
 
 * driven-half gate line, p side: replica on outp, cgp carries the swing
@@ -241,8 +242,8 @@ xct2 mn mp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xfwp outp mp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xfwn outn mn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 
-* m common mode set to t0 while nb is boosted: the sense passes a few pa and
-* would take some 100 ms; y rises when the nb copy (1/10 of nb) beats the 2 na
+* m common mode set to t0 while nb is boosted: the sense passes only tens of
+* pa into 4 pf and would be slow to bring it there; y rises when the nb copy (1/10 of nb) beats the 2 na
 * sink, i.e. only while boosted, and the switches short each m node to t0
 xy1 y1 pn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xy2 y2 pn y1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -50,8 +50,12 @@ stability bench opens the loop between them, on the drawn cell as well as the sc
 ## Results
 
 doc/results.md holds every row of the last sign-off run as the sign-off worded it (figure,
-limit, corner and range, and whether it came from the schematic or the extracted CSA), made by
-`make results` from that run's reports and naming its commit. The CSA is drawn and extracted
+limit, corner and range), with the sign-off's notes on which cells were simulated from their
+netlists, made by `make results` from that run's reports and naming its commit. On commit
+9e69f5a every locked row is met but duty_mm, model_gain and the stretch row noise_stretch: function 20 of 20 cycles and phase
+88.9 to 91.8 degrees at all 9 PVT points, idd 15.0 uA, noise 114.4 nV/rtHz and hd3 -70.7 dBc
+(ff_hot, the CSA extracted), every loop 56.4 degrees or more; under mismatch the top
+measurement refuses 18 of the 20 seeds' windows (the sine's dc still settling). The CSA is drawn and extracted
 (capacitance only); the other blocks are simulated from their schematics with estimated wire
 loads. The rows not yet met are listed in signoff/pending with their best figures and reasons,
 and CI prints that list. Runs outside CI are recorded in doc/: the crossings
