@@ -30,9 +30,10 @@ option numdgt=9
 let seed = $rndseed
 if seed = settle_seed
   save q tapp tapn sinp sinn vcfm#branch
-  * 4 us steps at most (42 a cycle), as the start-up bench: 80 ms at the top bench's 1 us
-  * takes about 105 minutes of one core; the figures are a cycle's peak and dc every 10 ms
-  tran 4u $&settle_stop 0 4u
+  * 1 us steps as the top bench: at 4 us the trapezoidal rule moves the resonator's own
+  * frequency 0.19 % below the drive, five of its bandwidths, and its amplitude decays over
+  * the record (doc/failures.md); 80 ms take about 105 minutes of one core
+  tran 1u $&settle_stop 0 1u
   wrdata settle.dat v(q) v(tapp) v(tapn) v(sinp) v(sinn) i(vcfm)
   echo "followed = 1"
 else

@@ -59,8 +59,8 @@ measurement refuses 18 of the 20 seeds' windows (the sine's dc still settling). 
 (capacitance only); the other blocks are simulated from their schematics with estimated wire
 loads. The rows not yet met are listed in signoff/pending with their best figures and reasons,
 and CI prints that list. Runs outside CI are recorded in doc/: the crossings
-(doc/crossings.md), the headroom at ss_cold (doc/headroom.md) and the 80 ms settling run of
-the worst seed (doc/settle.md).
+(doc/crossings.md) and the headroom at ss_cold (doc/headroom.md); the 80 ms settling run of
+the worst seed (doc/settle.md, make settle) is not made yet (signoff/pending).
 
 ## Use
 

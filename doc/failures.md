@@ -379,3 +379,18 @@ nominal passes (phase 91.09 degrees, tap common mode 21 mV peak to peak) and all
 refused, with 11 to 132 mV of drift: the mismatch failure above, larger there. Not fixed;
 listed in signoff/pending (crossings). The blocks' own benches pass at all four crossings
 (doc/crossings.md).
+
+## Steps too long for the resonator
+
+**The 80 ms settling run at 4 us steps (make settle SEED=5 on commit 60ef7b2, not kept).** The
+tap's amplitude fell from 0.79 to 0.34 V over the 80 ms and its dc rose to 48 mV. Cause: the
+bench's resonator is an LC integrated by the trapezoidal rule, which lowers its own frequency
+by (w h)^2/12, 0.19 % at 42 steps a cycle: five of its bandwidths (Q 2653) below the drive, so
+the orbit decays with the resonator's time constant (140 ms) towards a tenth of its amplitude.
+At the top bench's 1 us the shift is 0.012 % (0.3 of a bandwidth) and the orbit moves by about
+0.6 % over 5.8 ms. Fix: the settle bench back at 1 us; its 80 ms record (about 105 minutes of
+one core) is not made yet (signoff/pending: settle). The start-up bench runs 25 ms at the same
+4 us since commit e0d9a87, so its orbit falls by up to about 15 % by the record's end; its
+figures in the sign-off run of 9e69f5a (10.8 to 12.6 ms) are therefore not trusted as they
+stand (signoff/pending: startup_step). Fix to make: a step that keeps the resonator on its
+frequency, with the run's time checked against the bench's time-out.

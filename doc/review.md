@@ -23,12 +23,12 @@ the later rows name their runs; doc/results.md holds the last sign-off run, row 
 | R10 main function under mismatch unjudged | function_mm (project row, top.cycles_ok at 20 seeds) | open: function_mm in signoff/pending (18 of 20 seeds refused by the drift check, seeds 7 and 11 give 18 and 0 cycles); without mismatch 20 of 20 cycles at every point (signoff run, commit 9e69f5a) |
 | R11 servo loop with little margin, unmeasured | pm_servo (servo_dm, servo_cm at every corner and 0, 27, 70 C); ampstep bench (ampstep_phase, ampstep_sine_mean, ampstep_size at every corner) | met at every corner and temperature (signoff run, commit 9e69f5a): servo_dm 61.8 to 73.0 deg, servo_cm -57.2 to -54.4 dB; ampstep_phase 91.0 to 92.1 deg, ampstep_sine_mean 8.0 to 12.4 mV; under mismatch the servo settles each seed to its own dc (R12) |
 | R12 servo's sense rectifies the swing | sine_dc_mm, delay_rise_mm, delay_fall_mm, duty_mm, function_mm (20 seeds) | open: the sense keeps two halves on the swing (the fifth plan's stated limit); under mismatch the sine's dc settles up to tens of mV from zero; see signoff/pending |
-| R13 transient figures from a drifting window | meas/top.tcl refuses a window whose cycle mean moves by more than 2 mV (tests/top.test, top-drifting-window); `make settle` (doc/settle.md) | the check is in place: every point without mismatch passes it (signoff run, commit 9e69f5a), 18 of the 20 seeds at tt are refused; the 80 ms run (seed 5, whose sine dc at the end of the 5.8 ms record is the largest of the 20, -28.3 mV in make seeds on commit e0d9a87) is recorded in doc/settle.md |
+| R13 transient figures from a drifting window | meas/top.tcl refuses a window whose cycle mean moves by more than 2 mV (tests/top.test, top-drifting-window); `make settle` (doc/settle.md) | the check is in place: every point without mismatch passes it (signoff run, commit 9e69f5a), 18 of the 20 seeds at tt are refused; the 80 ms run of seed 5 (whose sine dc at the end of the 5.8 ms record is the largest of the 20, -28.3 mV in make seeds on commit e0d9a87) is not recorded yet: the run made at 4 us steps was invalid (doc/failures.md), listed in signoff/pending (settle) |
 | R14 stability benches with stand-in loads | pm_buf and pm_int load the sine with the comparator; pm_hpf fed by the CSA; every pm bench biased by the bias block; pm_csa simulates the drawn CSA through its break ports; meas/loop.tcl takes the worst of all unity crossings (tests/loop.test) | met at every corner and temperature (signoff run, commit 9e69f5a): pm_int_dm 56.4 deg at ff_hot, 0 C (worst), pm_buf_dm 57.7, pm_csa_dm 92.4 (the extracted CSA), pm_hpf_dm 95.3, every cm margin 65.7 or more |
 | R15 comparator capacitors not buildable as simulated | native nfet_03v3_nvt capacitors with the body on vss, in inversion over the swing at ss_cold; blk_comp and top rows at every corner | met (signoff run, commit 9e69f5a): the top rows at every point, and blk_comp's own rows at every corner |
 | R16 comparator's high-pass a peak clamp | blk_comp cases hd2p, hd2m, ramp_up, ramp_down, step_up, step_down, small as rows comp_*_{rise,fall,duty} at every corner | met at every corner without mismatch; under mismatch (10 seeds, outside CI) ramp_up and step_up move an edge by up to 1.19 us, recorded in doc/failures.md |
 | R17 measurements pass broken records | tests/top.test, tests/startup.test, tests/wave.test (doubled edge, tap phase against q, stopped clock, tap far from 2q/Cf, nan and inf, tap_err_pct, sine_dc_mv, tap_cm_pp_mv, missing column, post failure exit, off-grid crossing) | met: each case has its tcltest, and make tcltest passes |
 | R18 mismatch at the low-supply crossings | `make crossings` (doc/crossings.md) | open: every block bench passes at the four crossings; the top bench without mismatch passes at ff, 1.62 V, 70 C and is refused by the drift check at ss, 1.62 V, 0 C (5.62 mV); with mismatch every seed is refused at both (signoff/pending: crossings) |
-| S5 HPF's pseudo-resistors drift the tap's dc | top under mismatch (the drift check), doc/settle.md | open: the tap's dc moves by up to several mV over the window under mismatch and by 0.1 to 0.4 mV/ms at nominal (doc/failures.md, third round) |
+| S5 HPF's pseudo-resistors drift the tap's dc | top under mismatch (the drift check); the 80 ms settle run (pending) | open: the tap's dc moves by up to several mV over the window under mismatch and by 0.1 to 0.4 mV/ms at nominal (doc/failures.md, third round) |
 
 The servo's plan reviews (R19 to R38) are tabled with their coverage in doc/design_review.rst.
