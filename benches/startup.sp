@@ -29,7 +29,9 @@ set wr_vecnames
 option numdgt=9
 save q tapp tapn clk vcfm#branch
 * 4 us steps at most, 42 a cycle: the tap's peak within 0.3 %, the clock's period judged
-* to 1 %; the comparator's edges still take the short steps they need
+* to 1 %; the comparator's edges still take the short steps they need. The step also
+* lowers the bench resonator's own frequency by 0.19 %, so its orbit falls by up to about
+* 15 % over 25 ms: to be replaced (signoff/pending: startup_step)
 tran 4u 25m 0 4u uic
 wrdata startup.dat v(q) v(tapp) v(tapn) v(clk) i(vcfm)
 .endc
