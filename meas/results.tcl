@@ -3,13 +3,21 @@ package require json
 
 namespace eval results {}
 
-# rows of the spec check: name, status, the sign-off's own text
-proc results::rows {file} {
+# a sign-off report, parsed once
+proc results::load {file} {
     set f [open $file r]
     set report [json::json2dict [read $f]]
     close $f
     if {![dict exists $report checks spec items]} {
         error "results: $file has no spec check"
+    }
+    return $report
+}
+
+# rows of the spec check: name, status, the sign-off's own text
+proc results::rows {file {report {}}} {
+    if {$report eq {}} {
+        set report [load $file]
     }
     set rows {}
     foreach item [dict get $report checks spec items] {
@@ -27,10 +35,7 @@ proc results::rows {file} {
 }
 
 # the spec check's notes (stretch rows, which cells were simulated from their netlists)
-proc results::notes {file} {
-    set f [open $file r]
-    set report [json::json2dict [read $f]]
-    close $f
+proc results::notes {report} {
     if {![dict exists $report checks spec notes]} {
         return {}
     }
@@ -38,14 +43,15 @@ proc results::notes {file} {
 }
 
 proc results::table {file} {
+    set report [load $file]
     set out "| row | status | figure, limit, where and range (the sign-off's words) |\n|---|---|---|\n"
-    foreach row [rows $file] {
+    foreach row [rows $file $report] {
         lassign $row name status text
         # a pipe would break the table; the report's paths are the run's own folders
         set text [string map {| /} $text]
         append out "| $name | $status | $text |\n"
     }
-    set notes [notes $file]
+    set notes [notes $report]
     if {[llength $notes] > 0} {
         append out "\nThe sign-off's notes on these rows:\n\n"
         foreach note $notes {
