@@ -20,18 +20,14 @@ vcf cfa 0 pwl(0 0 25m 25)
 vcfm cfb 0 0
 xcf cfa cfb cfcopy
 
-* the resonator's spring holds k x0 at t = 0
-.ic v(xmems.n3)=15m
-
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save q tapp tapn clk vcfm#branch
 * 4 us steps at most, 42 a cycle: the tap's peak within 0.3 %, the clock's period judged
-* to 1 %; the comparator's edges still take the short steps they need. The step also
-* lowers the bench resonator's own frequency by 0.19 %, so its orbit falls by up to about
-* 15 % over 25 ms: to be replaced (signoff/pending: startup_step)
+* to 1 %; the comparator's edges still take the short steps they need. The resonator's
+* orbit is in closed form (lib/mems.spice), so the step does not move its frequency
 tran 4u 25m 0 4u uic
 wrdata startup.dat v(q) v(tapp) v(tapn) v(clk) i(vcfm)
 .endc

@@ -1,21 +1,20 @@
 * drive resonator and its differential sense electrodes
 * force-voltage analogue: volts are newtons, amperes are metres per second,
-* the spring capacitor's voltage is k x
+* the spring's voltage is k x, the velocity u a voltage
 .subckt mems inp inn rotorp rotorn vss q params: x0=5u eta=8e-8 f0=6k ncyc=10 k=3000 c=3e-5
 + step=0 tup=1 tdown=1
 .param w0 = {6.283185307179586*f0}
-.param mass = {k/w0**2}
 .param trise = {ncyc/f0}
 .param tstep = {2/f0}
 
-* static force holds x = x0 through the operating point and is released at t = 0;
-* the drive, in phase with the velocity, then keeps the orbit x = x0 cos(wt)
-vhold fh 0 pwl(0 {k*x0} 1n 0)
-vdrive f fh sin(0 {c*x0*w0} {f0} 0 0 180)
-lmass f n1 {mass}
-vvel n1 n2 0
-rdamp n2 n3 {c}
-cspring n3 0 {1/k}
+* the orbit x = x0 cos(w0 t), velocity u = -w0 x0 sin(w0 t): the exact motion of the
+* resonator (mass k/w0^2, damping c, spring k) released at t = 0 from x = x0, v = 0, whose
+* drive c x0 w0 cos(w0 t + 90 deg), in phase with u, balances the damping at every instant.
+* Nothing in the bench acts back on the resonator, so its motion is written in closed form:
+* the L-R-C analogue under the trapezoidal rule runs (w0 h)^2/12 below f0, 0.19 % at 4 us
+* steps, five of its bandwidths (f0/Q = 0.038 %), and its orbit decays (doc/failures.md)
+bx n3 0 v = {k*x0}*cos({w0}*time)
+bu u 0 v = {-w0*x0}*sin({w0}*time)
 
 * detection bias rises as a raised cosine over ncyc cycles; for the amplitude-step bench it
 * steps by the share step over two cycles from tup, and back from tdown
@@ -30,8 +29,8 @@ bslope slope 0 v = v(don)*(1 + {step}*(v(up) - v(down))) + v(on)*{step}*(v(dup) 
 
 * differential charge q = eta vdet x (q in pC), half into each electrode
 bq q 0 v = {eta*1e12/k}*v(ramp)*v(n3)
-bip 0 inp i = {0.5*eta}*(v(slope)*v(n3)/{k} + v(ramp)*i(vvel))
-bin inn 0 i = {0.5*eta}*(v(slope)*v(n3)/{k} + v(ramp)*i(vvel))
+bip 0 inp i = {0.5*eta}*(v(slope)*v(n3)/{k} + v(ramp)*v(u))
+bin inn 0 i = {0.5*eta}*(v(slope)*v(n3)/{k} + v(ramp)*v(u))
 
 * sense capacitance to the rotor and pad capacitance, each side
 csp inp rotorp 2p

@@ -394,3 +394,37 @@ one core) is not made yet (signoff/pending: settle). The start-up bench runs 25 
 figures in the sign-off run of 9e69f5a (10.8 to 12.6 ms) are therefore not trusted as they
 stand (signoff/pending: startup_step). Fix to make: a step that keeps the resonator on its
 frequency, with the run's time checked against the bench's time-out.
+
+**Fix: the resonator's orbit in closed form.** benches/lib/mems.spice now writes the motion as
+x = x0 cos(w0 t), u = -w0 x0 sin(w0 t): the exact motion of the spring, mass and damper
+released from x0 at t = 0 with a drive in phase with u that balances the damping, as before;
+nothing in the bench acts back on the resonator, so the simulator's step no longer moves it.
+Scratch runs of the top bench at tt without mismatch (ngspice run directly on the sign-off's
+deck of 9e69f5a with the new resonator, outside signoff and without its .spiceinit) against the
+sign-off run of 9e69f5a: at 1 us, phase 90.469 against 90.470 deg, sine dc 1.77 against
+1.74 mV, tap error -0.775 against -0.763 %.
+
+**The readout's own step (same scratch runs).** With the resonator exact, tmax still matters
+for the readout. At 2 us the figures follow the 1 us run (phase within 0.001 deg, the sine's
+per-cycle mean within 0.1 mV) but the clock's delays move by up to 0.07 us; at 4 us the sine's
+per-cycle mean drifts by 5.73 mV over cycles 15 to 34 (refused by the 2 mV check) while the
+tap's peak stays within 0.15 % and the sine's within 0.3 % of the 1 us run. The top, settle and
+amplitude-step benches keep 1 us, as their figures are the sine's dc to a mV; the start-up
+bench keeps 4 us, as its figures are the clock's period to 1 % and the tap to 5 %.
+
+## CI's CPU time
+
+**397 minutes of CPU against the aim of 150 (CI on commit 9e69f5a).** One run of the top bench
+(scratch run at tt without mismatch, alone on a core, 1 us steps, ngspice's rusage): 278 s of
+CPU, of which 36 s read and expand the kit's models and the rest is device evaluation over 10199
+time points (8595 accepted, 1604 rejected) at 4.3 Newton iterations a point. The lock asks for 30
+runs of that bench (tt; three corners at 0, 27 and 70 C; 20 seeds), about 140 minutes alone.
+Three ways to shorten a run, each against the 1 us run of the same deck (scratch runs, tt):
+1. tmax 2 us: 251 s; 4 us: 232 s, and the sine's dc refused (above). The step is set by the
+   truncation-error control and the clock's edges, not by tmax.
+2. reltol 1e-3 in place of 1e-4: 147 s, but the sine's dc 7.2 mV in place of 1.8, the clock's
+   rising delay -0.58 us in place of 0.20, duty 50.85 %, 15 cycles of 20.
+3. trtol 20 in place of 7: 176 s, but the clock's delays -0.63 and 0.42 us in place of 0.20 and
+   0.21, duty 50.46 %.
+None was kept: each moves a figure that a row judges. The aim stays open (signoff/pending:
+ci_cpu) until the netlist itself is cheaper to simulate.
