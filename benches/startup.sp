@@ -25,10 +25,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save q tapp tapn clk vcfm#branch
-* 4 us steps at most, 42 a cycle: the tap's peak within 0.3 %, the clock's period judged
-* to 1 %; the comparator's edges still take the short steps they need. The resonator's
-* orbit is in closed form (lib/mems.spice), so the step does not move its frequency
-tran 4u 25m 0 4u uic
+* 2 us steps at most, 83 a cycle: at tt the figures of a 4 us run within 0.1 us and the
+* tap within 0.14 %, for the same CPU time (about 16 minutes), as the truncation-error control
+* sets the step (doc/failures.md). The resonator's orbit is in closed form (lib/mems.spice),
+* so the step does not move its frequency
+tran 2u 25m 0 2u uic
 wrdata startup.dat v(q) v(tapp) v(tapn) v(clk) i(vcfm)
 .endc
 .end

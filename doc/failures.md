@@ -428,3 +428,14 @@ Three ways to shorten a run, each against the 1 us run of the same deck (scratch
    0.21, duty 50.46 %.
 None was kept: each moves a figure that a row judges. The aim stays open (signoff/pending:
 ci_cpu) until the netlist itself is cheaper to simulate.
+
+**The start-up figures of the 9e69f5a run came from the decaying orbit.** With the orbit in
+closed form the start-up bench at tt gives t_run 1.41 ms (clock 1.41 ms, tap 1.33 ms, tap
+error -0.99 % at the record's end; signoff sim at tt on commit 0260732, 4 us steps, 983 s of
+CPU), against 10.8 ms in the sign-off run of 9e69f5a: the tap, judged against 2q/Cf at the
+record's end, met its 5 % only once the falling orbit had come close to its final value. A
+scratch run of the same deck at 2 us gives t_run 1.41 ms within 0.1 us and the tap's final
+value within 0.14 %, for 986 s of CPU, so the bench now runs at 2 us. Its time-out is 60
+minutes: in CI's run of 9e69f5a its three runs took 26 to 30 minutes each on shared cores, at
+the edge of the former 30, and a run at tt timed out at 30 while 13 simulations shared the
+8 cores.
