@@ -52,15 +52,16 @@ stability bench opens the loop between them, on the drawn cell as well as the sc
 doc/results.md holds every row of the last sign-off run as the sign-off worded it (figure,
 limit, corner and range), with the sign-off's notes on which cells were simulated from their
 netlists, made by `make results` from that run's reports and naming its commit. On commit
-9e69f5a every locked row is met but duty_mm, model_gain and the stretch row noise_stretch: function 20 of 20 cycles and phase
-88.9 to 91.8 degrees at all 9 PVT points, idd 15.0 uA, noise 114.4 nV/rtHz and hd3 -70.7 dBc
-(ff_hot, the CSA extracted), every loop 56.4 degrees or more; under mismatch the top
-measurement refuses 18 of the 20 seeds' windows (the sine's dc still settling). The CSA is drawn and extracted
-(capacitance only); the other blocks are simulated from their schematics with estimated wire
-loads. The rows not yet met are listed in signoff/pending with their best figures and reasons,
-and CI prints that list. Runs outside CI are recorded in doc/: the crossings
-(doc/crossings.md) and the headroom at ss_cold (doc/headroom.md); the 80 ms settling run of
-the worst seed (doc/settle.md, make settle) is not made yet (signoff/pending).
+d14be96 every locked row is met but duty_mm, model_gain and the stretch row noise_stretch:
+function 20 of 20 cycles and phase 88.9 to 91.8 degrees at all 9 PVT points, idd 15.0 uA,
+start-up 1.41 to 1.58 ms, noise 114.4 nV/rtHz and hd3 -71.0 dBc (ff_hot, the CSA extracted),
+every loop 56.4 degrees or more; under mismatch the top measurement refuses 18 of the 20
+seeds' windows (the sine's dc still settling). The CSA is drawn and extracted (capacitance
+only); the other blocks are simulated from their schematics with estimated wire loads. The
+rows not yet met are listed in signoff/pending with their best figures and reasons, and CI
+prints that list. Runs outside CI are recorded in doc/: the crossings (doc/crossings.md), the
+headroom at ss_cold (doc/headroom.md) and the 80 ms settling run of the seed farthest from
+zero (doc/settle.md), whose sine reaches 2.4 to 3.2 mV after 20 ms.
 
 ## Use
 
@@ -77,11 +78,12 @@ the worst seed (doc/settle.md, make settle) is not made yet (signoff/pending).
     make results RUN=DIR   # doc/results.md from the sign-off reports in DIR (build/signoff)
 
 `make test` is the project's test command and the one that CI runs (.ci/run). CI prints its
-whole time and the CPU time of all its runs. On commit 9e69f5a (a clean clone, 8 cores, with
-runs outside CI sharing the machine) it took 4958 s and 397 minutes of CPU, against an aim of
-150 minutes so that a 2-core machine ends inside 120: the top bench's 30 runs (9 PVT points,
-the typical corner and 20 mismatch seeds, about 6 to 9 minutes each) are half of it, the
-start-up bench's 3 runs about a seventh. That aim is not met; it is listed in signoff/pending.
+whole time and the CPU time of all its runs. `make signoff` on commit d14be96 (8 cores, an 80 ms
+settling run sharing the machine for its first 20 minutes) took 2744 s and 284.5 minutes of CPU,
+against an aim of 150 minutes so that a 2-core machine ends inside 120: the top bench's 30
+runs (9 PVT points, the typical corner and 20 mismatch seeds, about 4.8 minutes each) are
+about half of it, the start-up bench's 3 runs about a fifth. That aim is not met; it is listed
+in signoff/pending with the ways tried (doc/failures.md).
 
 The project needs these tools on the PATH: ngspice, xschem, Magic, KLayout, tclsh with tcllib
 and tcltest, make, and `signoff`, the sign-off command, which judges the benches against the

@@ -439,3 +439,17 @@ value within 0.14 %, for 986 s of CPU, so the bench now runs at 2 us. Its time-o
 minutes: in CI's run of 9e69f5a its three runs took 26 to 30 minutes each on shared cores, at
 the edge of the former 30, and a run at tt timed out at 30 while 13 simulations shared the
 8 cores.
+
+## The settling record of seed 5
+
+**make settle SEED=5 (simulated on the tree of commit 0260732, doc/settle.md).** Seed 5 is the
+seed whose sine is farthest from zero at the end of the top bench's 5.8 ms (-28.4 mV in make
+seeds on 0260732). Over 80 ms the sine's dc goes -13.7 mV at 10 ms, +2.4 mV at 20 ms and stays
+between 2.4 and 3.2 mV to 80 ms, inside the 7.6 mV that the cycle criterion allows; its peak
+holds 0.7576 to 0.7578 V. The tap's dc rises all the way, 8.5 mV at 10 ms to 67.2 mV at 80 ms,
+about 0.6 mV/ms at the end (S5: the HPF's pseudo-resistors under mismatch), and the sine
+follows little of it once the servo has settled. So under mismatch the sine's dc is a
+settling error in the measured window (cycles 15 to 34), not a steady one: what fails the
+mismatch rows is how long the servo takes to absorb the swing's onset, tens of ms where the
+window starts at 2.5 ms. The rows stay pending (signoff/pending); a next attempt has to
+shorten that settling or shrink the onset's kick, and the tap's own drift has to be bounded.

@@ -13,22 +13,22 @@ the later rows name their runs; doc/results.md holds the last sign-off run, row 
 | R4 top bench starts off the orbit | settle check in meas/top.tcl; tests top-decaying-offset, settled-decaying-offset, top-off-orbit | met: every measured cycle at the 9 PVT points passed the settle check |
 | R5 tap judged against a fixed 2 V/pC | Cf simulated in the top and chain decks; function at ss_cold and ff_hot; test top-tap-corner-cf | met: function 20 of 20 cycles at ss_cold and ff_hot, each judged against its corner's Cf |
 | R6 integrator's R loads the tap | capacitive unity buffer ahead of R; gain_cf, gain_cf_mm, pm_buf rows | met: gain_cf -1.03 to -0.49 %, gain_cf_mm -0.69 to -0.49 %, pm_buf 62.6 deg or more |
-| R7 start-up takes half a second | boost in bias; startup at every corner | met: startup 9.4 to 12.3 ms; the planted fault that disables the boost is pending (faults) |
+| R7 start-up takes half a second | boost in bias; startup at every corner; boost_width at every corner | met: startup 1.41 to 1.58 ms, boost_width 1.03 to 1.34 ms (signoff run, commit d14be96); the 10.8 to 12.6 ms of the run of 9e69f5a came from a bench resonator whose orbit decayed under 4 us steps (doc/failures.md); the planted fault boost_timer_open is caught by boost_width |
 | R8 noise at 70 C with the pseudo-resistors | noise at every corner; contributions printed by the noise bench | met: 98.4 to 112.8 nV/rtHz over the corners (stretch 80 missed) |
 | R9 phase budget and R's distributed capacitance | R in 8 res_high_po pieces; phase at 9 PVT points | met: phase 88.4 to 89.2 deg at 9 PVT points |
 | S1 sine dc moves the clock edges | delay_rise_mm, delay_fall_mm, sine_dc_mm (project rows, 20 seeds) | open: sine dc -151.8 to +42.3 mV over 20 seeds, 6 and 9 seeds miss the edge limits, and one seed moves duty_mm; listed in signoff/pending |
 | S2 cm stability benches break the wrong loop | sense ports on the ota, probe between ota outputs and the feedback node, no crossing fails | met: pm_* cm_deg at every point |
 | S3 leak cannot meet offset and phase together | servo in place of a leak; sine_dc_mm, phase_mm, phase | partly met: no dc gain from offset, but the servo's sense rectifies at full swing (S1) |
 | S4 difference-pair CMFB loses control at full swing | capacitive-average CMFB; tap_cm_mm, tap_amp_mm (20 seeds) | met: tap common mode 1.4 to 28.5 mV peak to peak and tap amplitude -0.65 to -0.37 % over 20 seeds |
-| R10 main function under mismatch unjudged | function_mm (project row, top.cycles_ok at 20 seeds) | open: function_mm in signoff/pending (18 of 20 seeds refused by the drift check, seeds 7 and 11 give 18 and 0 cycles); without mismatch 20 of 20 cycles at every point (signoff run, commit 9e69f5a) |
-| R11 servo loop with little margin, unmeasured | pm_servo (servo_dm, servo_cm at every corner and 0, 27, 70 C); ampstep bench (ampstep_phase, ampstep_sine_mean, ampstep_size at every corner) | met at every corner and temperature (signoff run, commit 9e69f5a): servo_dm 61.8 to 73.0 deg, servo_cm -57.2 to -54.4 dB; ampstep_phase 91.0 to 92.1 deg, ampstep_sine_mean 8.0 to 12.4 mV; under mismatch the servo settles each seed to its own dc (R12) |
-| R12 servo's sense rectifies the swing | sine_dc_mm, delay_rise_mm, delay_fall_mm, duty_mm, function_mm (20 seeds) | open: the sense keeps two halves on the swing (the fifth plan's stated limit); under mismatch the sine's dc settles up to tens of mV from zero; see signoff/pending |
-| R13 transient figures from a drifting window | meas/top.tcl refuses a window whose cycle mean moves by more than 2 mV (tests/top.test, top-drifting-window); `make settle` (doc/settle.md) | the check is in place: every point without mismatch passes it (signoff run, commit 9e69f5a), 18 of the 20 seeds at tt are refused; the 80 ms run of seed 5 (whose sine dc at the end of the 5.8 ms record is the largest of the 20, -28.3 mV in make seeds on commit e0d9a87) is not recorded yet: the run made at 4 us steps was invalid (doc/failures.md), listed in signoff/pending (settle) |
-| R14 stability benches with stand-in loads | pm_buf and pm_int load the sine with the comparator; pm_hpf fed by the CSA; every pm bench biased by the bias block; pm_csa simulates the drawn CSA through its break ports; meas/loop.tcl takes the worst of all unity crossings (tests/loop.test) | met at every corner and temperature (signoff run, commit 9e69f5a): pm_int_dm 56.4 deg at ff_hot, 0 C (worst), pm_buf_dm 57.7, pm_csa_dm 92.4 (the extracted CSA), pm_hpf_dm 95.3, every cm margin 65.7 or more |
-| R15 comparator capacitors not buildable as simulated | native nfet_03v3_nvt capacitors with the body on vss, in inversion over the swing at ss_cold; blk_comp and top rows at every corner | met (signoff run, commit 9e69f5a): the top rows at every point, and blk_comp's own rows at every corner |
+| R10 main function under mismatch unjudged | function_mm (project row, top.cycles_ok at 20 seeds) | open: function_mm in signoff/pending (18 of 20 seeds refused by the drift check, seeds 7 and 11 give 19 and 0 cycles, signoff run on commit d14be96); without mismatch 20 of 20 cycles at every point (same run) |
+| R11 servo loop with little margin, unmeasured | pm_servo (servo_dm, servo_cm at every corner and 0, 27, 70 C); ampstep bench (ampstep_phase, ampstep_sine_mean, ampstep_size at every corner) | met at every corner and temperature (signoff run, commit d14be96): servo_dm 61.8 to 73.0 deg, servo_cm -56.8 to -54.2 dB; ampstep_phase 91.0 to 92.1 deg, ampstep_sine_mean 7.8 to 12.5 mV; under mismatch the servo takes tens of ms to absorb the swing's onset (R12, R13) |
+| R12 servo's sense rectifies the swing | sine_dc_mm, delay_rise_mm, delay_fall_mm, duty_mm, function_mm (20 seeds); make settle | open: the sense keeps two halves on the swing (the fifth plan's stated limit); under mismatch the sine's dc is still settling in the measured window (-28.4 to +24.0 mV in the last cycle of make seeds on 0260732), and seed 5 reaches 2.4 to 3.2 mV only after 20 ms (doc/settle.md); see signoff/pending |
+| R13 transient figures from a drifting window | meas/top.tcl refuses a window whose cycle mean moves by more than 2 mV (tests/top.test, top-drifting-window); `make settle` (doc/settle.md) | met as a check: every point without mismatch passes it and 18 of the 20 seeds at tt are refused (signoff run, commit d14be96); the 80 ms run of seed 5, the farthest from zero at the end of the 5.8 ms record, is doc/settle.md (simulated on the tree of 0260732): its sine's dc goes -13.7 mV at 10 ms, then 2.4 to 3.2 mV from 20 to 80 ms, so the refusals are a settling error (doc/failures.md) |
+| R14 stability benches with stand-in loads | pm_buf and pm_int load the sine with the comparator; pm_hpf fed by the CSA; every pm bench biased by the bias block; pm_csa simulates the drawn CSA through its break ports; meas/loop.tcl takes the worst of all unity crossings (tests/loop.test) | met at every corner and temperature (signoff run, commit d14be96): pm_int_dm 56.4 deg at ff_hot, 0 C (worst), pm_buf_dm 57.7, pm_csa_dm 92.4 (the extracted CSA), pm_hpf_dm 95.3, every cm margin 65.7 or more |
+| R15 comparator capacitors not buildable as simulated | native nfet_03v3_nvt capacitors with the body on vss, in inversion over the swing at ss_cold; blk_comp and top rows at every corner | met (signoff run, commit d14be96): the top rows at every point, and blk_comp's own rows at every corner |
 | R16 comparator's high-pass a peak clamp | blk_comp cases hd2p, hd2m, ramp_up, ramp_down, step_up, step_down, small as rows comp_*_{rise,fall,duty} at every corner | met at every corner without mismatch; under mismatch (10 seeds, outside CI) ramp_up and step_up move an edge by up to 1.19 us, recorded in doc/failures.md |
 | R17 measurements pass broken records | tests/top.test, tests/startup.test, tests/wave.test (doubled edge, tap phase against q, stopped clock, tap far from 2q/Cf, nan and inf, tap_err_pct, sine_dc_mv, tap_cm_pp_mv, missing column, post failure exit, off-grid crossing) | met: each case has its tcltest, and make tcltest passes |
 | R18 mismatch at the low-supply crossings | `make crossings` (doc/crossings.md) | open: every block bench passes at the four crossings; the top bench without mismatch passes at ff, 1.62 V, 70 C and is refused by the drift check at ss, 1.62 V, 0 C (5.62 mV); with mismatch every seed is refused at both (signoff/pending: crossings) |
-| S5 HPF's pseudo-resistors drift the tap's dc | top under mismatch (the drift check); the 80 ms settle run (pending) | open: the tap's dc moves by up to several mV over the window under mismatch and by 0.1 to 0.4 mV/ms at nominal (doc/failures.md, third round) |
+| S5 HPF's pseudo-resistors drift the tap's dc | top under mismatch (the drift check); the 80 ms settle run (doc/settle.md) | open: the tap's dc moves by up to several mV over the window under mismatch and by 0.1 to 0.4 mV/ms at nominal (doc/failures.md, third round); on seed 5 it rises from 8.5 to 67.2 mV over 80 ms, still 0.6 mV/ms at the end (doc/settle.md) |
 
 The servo's plan reviews (R19 to R38) are tabled with their coverage in doc/design_review.rst.
