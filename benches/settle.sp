@@ -30,9 +30,8 @@ option numdgt=9
 let seed = $rndseed
 if seed = settle_seed
   save q tapp tapn sinp sinn vcfm#branch
-  * 1 us steps as the top bench: at 4 us the trapezoidal rule moves the resonator's own
-  * frequency 0.19 % below the drive, five of its bandwidths, and its amplitude decays over
-  * the record (doc/failures.md); 80 ms take about 105 minutes of one core
+  * 1 us steps as the top bench: at 4 us the readout's own sine dc drifts by some mV
+  * (doc/failures.md); 80 ms took about 62 minutes of one core (make settle SEED=5)
   tran 1u $&settle_stop 0 1u
   wrdata settle.dat v(q) v(tapp) v(tapn) v(sinp) v(sinn) i(vcfm)
   echo "followed = 1"
