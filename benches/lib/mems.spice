@@ -1,6 +1,5 @@
 * drive resonator and its differential sense electrodes
-* force-voltage analogue: volts are newtons, amperes are metres per second,
-* the spring's voltage is k x, the velocity u a voltage
+* the motion as voltages: n3 carries the spring force k x (newtons), u the velocity (m/s)
 .subckt mems inp inn rotorp rotorn vss q params: x0=5u eta=8e-8 f0=6k ncyc=10 k=3000 c=3e-5
 + step=0 tup=1 tdown=1
 .param w0 = {6.283185307179586*f0}
