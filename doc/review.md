@@ -1,25 +1,24 @@
 # Review table
 
 Each finding of the plan's design review, of its second reading and of the review of the first
-cut, with the run or test that covers it and where it stands. Figures quoted in rows R1 to R9
-and S1 to S4 come from `signoff run signoff/readout.toml` on commit 3e799d4 (the first cut);
-the later rows name their runs; doc/results.md holds the last sign-off run, row by row.
+cut, with the run or test that covers it and where it stands. Each row names the run its
+figures come from; doc/results.md holds the last sign-off run, row by row.
 
 | finding | covered by | status |
 |---|---|---|
-| R1 integrator leak rectifies or saturates | phase (transient, 9 PVT points), phase_mm (20 seeds) | met at 9 PVT points (88.4 to 89.2 deg) and under mismatch (phase_mm 88.7 to 89.2 deg); the servo that replaced the leak still lets the sine's dc drift under mismatch (S1) |
-| R2 bootstrap gate leaves its source's compliance | hd3 at every corner; hd3 prints gate_headroom_csa_mv and gate_headroom_hpf_mv | met: hd3 -90.8 to -72.2 dBc over the corners; the gate headroom figures are printed by the hd3 bench |
+| R1 integrator leak rectifies or saturates | phase (transient, 9 PVT points), phase_mm (20 seeds) | met at 9 PVT points: phase 88.9 to 91.8 deg (signoff run, commit d14be96); phase_mm open: 18 of 20 seeds refused by the drift check, seeds 7 and 11 give 90.74 and 90.21 deg (same run); the servo that replaced the leak is R10 to R13 |
+| R2 bootstrap gate leaves its source's compliance | hd3 at every corner; hd3 prints gate_headroom_csa_mv and gate_headroom_hpf_mv | met: hd3 -90.8 to -71.0 dBc over the corners, the CSA extracted (signoff run, commit d14be96); the gate headroom figures are printed by the hd3 bench |
 | R3 standard-Vt pairs without headroom at ss_cold | every row at ss_cold; headroom table from a named run | every row met at ss_cold at 0, 27 and 70 C; the headroom table is doc/headroom.md (make headroom, ss_cold, schematic): every OTA device keeps 63 mV or more of Vds - Vdsat at the full-scale crest and trough, the least on the follower's fold current sources (xtopp, xtopn) |
-| R4 top bench starts off the orbit | settle check in meas/top.tcl; tests top-decaying-offset, settled-decaying-offset, top-off-orbit | met: every measured cycle at the 9 PVT points passed the settle check |
-| R5 tap judged against a fixed 2 V/pC | Cf simulated in the top and chain decks; function at ss_cold and ff_hot; test top-tap-corner-cf | met: function 20 of 20 cycles at ss_cold and ff_hot, each judged against its corner's Cf |
-| R6 integrator's R loads the tap | capacitive unity buffer ahead of R; gain_cf, gain_cf_mm, pm_buf rows | met: gain_cf -1.03 to -0.49 %, gain_cf_mm -0.69 to -0.49 %, pm_buf 62.6 deg or more |
+| R4 top bench starts off the orbit | settle check in meas/top.tcl; tests top-decaying-offset, settled-decaying-offset, top-off-orbit | met: every measured cycle at the 9 PVT points passed the settle check (signoff run, commit d14be96) |
+| R5 tap judged against a fixed 2 V/pC | Cf simulated in the top and chain decks; function at ss_cold and ff_hot; test top-tap-corner-cf | met: function 20 of 20 cycles at ss_cold and ff_hot, each judged against its corner's Cf (signoff run, commit d14be96) |
+| R6 integrator's R loads the tap | capacitive unity buffer ahead of R; gain_cf, gain_cf_mm, pm_buf rows | met (signoff run, commit d14be96): gain_cf -1.36 to -0.75 %, gain_cf_mm -0.95 to -0.76 %, pm_buf_dm 57.7 deg or more |
 | R7 start-up takes half a second | boost in bias; startup at every corner; boost_width at every corner | met: startup 1.41 to 1.58 ms, boost_width 1.03 to 1.34 ms (signoff run, commit d14be96); the 10.8 to 12.6 ms of the run of 9e69f5a came from a bench resonator whose orbit decayed under 4 us steps (doc/failures.md); the planted fault boost_timer_open is caught by boost_width |
-| R8 noise at 70 C with the pseudo-resistors | noise at every corner; contributions printed by the noise bench | met: 98.4 to 112.8 nV/rtHz over the corners (stretch 80 missed) |
-| R9 phase budget and R's distributed capacitance | R in 8 res_high_po pieces; phase at 9 PVT points | met: phase 88.4 to 89.2 deg at 9 PVT points |
-| S1 sine dc moves the clock edges | delay_rise_mm, delay_fall_mm, sine_dc_mm (project rows, 20 seeds) | open: sine dc -151.8 to +42.3 mV over 20 seeds, 6 and 9 seeds miss the edge limits, and one seed moves duty_mm; listed in signoff/pending |
-| S2 cm stability benches break the wrong loop | sense ports on the ota, probe between ota outputs and the feedback node, no crossing fails | met: pm_* cm_deg at every point |
-| S3 leak cannot meet offset and phase together | servo in place of a leak; sine_dc_mm, phase_mm, phase | partly met: no dc gain from offset, but the servo's sense rectifies at full swing (S1) |
-| S4 difference-pair CMFB loses control at full swing | capacitive-average CMFB; tap_cm_mm, tap_amp_mm (20 seeds) | met: tap common mode 1.4 to 28.5 mV peak to peak and tap amplitude -0.65 to -0.37 % over 20 seeds |
+| R8 noise at 70 C with the pseudo-resistors | noise at every corner; contributions printed by the noise bench | met: 100.4 to 114.4 nV/rtHz over the corners, the CSA extracted (signoff run, commit d14be96; stretch 80 missed) |
+| R9 phase budget and R's distributed capacitance | R in 8 res_high_po pieces; phase at 9 PVT points | met: phase 88.9 to 91.8 deg at 9 PVT points (signoff run, commit d14be96) |
+| S1 sine dc moves the clock edges | delay_rise_mm, delay_fall_mm, sine_dc_mm (project rows, 20 seeds) | open: 18 of 20 seeds refused by the drift check, the sine's dc still settling in the window (R12, R13; signoff/pending); without mismatch the edges are -0.22 to 0.27 us from the crossings at 9 PVT points (signoff run, commit d14be96) |
+| S2 cm stability benches break the wrong loop | sense ports on the ota, probe between ota outputs and the feedback node, no crossing fails | met: pm_* cm_deg 65.7 deg or more at every point (signoff run, commit d14be96) |
+| S3 leak cannot meet offset and phase together | servo in place of a leak; sine_dc_mm, phase_mm, phase | partly met: no dc gain from offset and phase met at 9 PVT points, but under mismatch the servo's settling fails the drift check (R12) |
+| S4 difference-pair CMFB loses control at full swing | capacitive-average CMFB; tap_cm_mm, tap_amp_mm (20 seeds) | met without mismatch at every point (function 20 of 20, signoff run, commit d14be96); under mismatch tap_cm_mm and tap_amp_mm give no value on 18 of 20 seeds (the sine's drift check, R13), seeds 7 and 11 give 4.7 and 17.6 mV peak to peak and -0.80 and -0.79 % |
 | R10 main function under mismatch unjudged | function_mm (project row, top.cycles_ok at 20 seeds) | open: function_mm in signoff/pending (18 of 20 seeds refused by the drift check, seeds 7 and 11 give 19 and 0 cycles, signoff run on commit d14be96); without mismatch 20 of 20 cycles at every point (same run) |
 | R11 servo loop with little margin, unmeasured | pm_servo (servo_dm, servo_cm at every corner and 0, 27, 70 C); ampstep bench (ampstep_phase, ampstep_sine_mean, ampstep_size at every corner) | met at every corner and temperature (signoff run, commit d14be96): servo_dm 61.8 to 73.0 deg, servo_cm -56.8 to -54.2 dB; ampstep_phase 91.0 to 92.1 deg, ampstep_sine_mean 7.8 to 12.5 mV; under mismatch the servo takes tens of ms to absorb the swing's onset (R12, R13) |
 | R12 servo's sense rectifies the swing | sine_dc_mm, delay_rise_mm, delay_fall_mm, duty_mm, function_mm (20 seeds); make settle | open: the sense keeps two halves on the swing (the fifth plan's stated limit); under mismatch the sine's dc is still settling in the measured window (-28.4 to +24.0 mV in the last cycle of make seeds on 0260732), and seed 5 reaches 2.4 to 3.2 mV only after 20 ms (doc/settle.md); see signoff/pending |
