@@ -5,6 +5,9 @@ hd3: third harmonic at the tap, 0.8 V peak differential
 .include lib/loads.spice
 
 .param x0fs = 5u
+* share of full scale at the tap (the hd3 sweep's transistor points)
+.param share = 1
+.csparam tapshare = {share}
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
@@ -27,7 +30,7 @@ option numdgt=9
 * amplitude for 0.8 V peak at the tap from the small-signal gain (2 pC per volt of drive)
 ac lin 1 6k 6k
 let gain_vpc = mag(v(tapp) - v(tapn))/2
-let x0 = 0.8/gain_vpc*1e-12/8e-8
+let x0 = tapshare*0.8/gain_vpc*1e-12/8e-8
 echo "gain_vpc_ac = $&gain_vpc"
 alterparam x0fs = $&x0
 reset
@@ -47,6 +50,7 @@ let headc_mv = 1e3*headc
 echo "gate_headroom_hpf_mv = $&head_mv"
 echo "gate_headroom_csa_mv = $&headc_mv"
 linearize v(tapp) v(tapn)
-wrdata hd3.dat v(tapp) v(tapn)
+let share = 0*v(tapp) + tapshare
+wrdata hd3.dat v(tapp) v(tapn) share
 .endc
 .end

@@ -1,3 +1,8 @@
+* bias: iref (1 ua) mirrored into a 250 na line for each block and a 2 na line for each
+* block's pseudo-resistors; vcm = 4/9 vdd from nine equal diodes, about 0.8 v; a self-timed
+* boost raises the nanoamp lines about 100 times for about 1 ms after power-up so the
+* pseudo-resistor nodes settle well inside the start-up time
+
 .subckt bias vdd vss iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp
 
 * iref master, 4 x 250 na, low-voltage cascode

@@ -1,3 +1,8 @@
+* clock comparator: a passive high-pass (native-vt mos capacitors, pa bleeders clamped at
+* the peaks) removes the sine's dc, a folded nmos pair of 0.5 ua and a 125 na gain stage
+* make the edge, inverters square it. the input slope at full scale, about 30 mv/us, against
+* the stages' delay of about 0.1 us sets the edge error; the jitter is an estimate (doc/jitter.md)
+
 .subckt comp vdd vss inp inn clk ib nb
 
 * input hpf, inverted native caps with the body on vss, 1.1 pf a side

@@ -1,6 +1,12 @@
 .include ota.spice
 .include pres.spice
 
+* charge amplifier: vout = -q/cf above the pseudo-resistor's corner 1/(2 pi rpr cf).
+* cf = 1 pf a side sets the tap's 2 v/pc with the hpf's gain of 2. the loop's feedback
+* factor is cf/(cs + cpad + cota + cf), about 1/3.2 with the 2 pf sense and 1 pf pad, so the
+* ota's gain at 6 khz puts a lag of 1/t radians on the charge; rpr of 20 gohm or more keeps
+* the corner's lead under 0.15 deg and its thermal noise under the ota's
+
 * oop and oon are the ota's outputs, apart from outp and outn (feedback, cmfb
 * sense and load) so that a stability bench can open the loop; the level
 * above ties each to its output

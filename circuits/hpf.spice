@@ -1,6 +1,10 @@
 .include ota.spice
 .include pres.spice
 
+* gain stage: vout = -(cin/cf2) vin above the corner 1/(2 pi rpr cf2), cin/cf2 = 4/2 units
+* of one unit capacitor so the ratio holds at every corner; the feedback factor
+* cf2/(cin + cf2 + cota) is about 1/3.3, and the input buffer's capacitor loads the output
+
 .subckt hpf_loop vdd vss inp inn oop oon outp outn vcm ib nb
 
 * inverting: vgp feeds the ota's inn; k=0.62 keeps the cell under 3.5 ua

@@ -1,5 +1,11 @@
 .include ota.spice
 
+* integrator: sine = -buf/(s r c) with r c = 26.5 us = 1/(2 pi 6 khz), so the sine has the
+* tap's amplitude and leads the charge by 90 deg. the buffer (cin = cf) keeps r's 5.3 mohm off
+* the hpf's output. the servo returns gm2 times the sensed output into the virtual grounds:
+* t = g w0 (a + 1/(1 + s ts))/s with g = gm2 r about 2 and a about 0.03, crossing at a few
+* hundred hz; its lead at 6 khz, about g a, is traded against r's distributed lag and the trim
+
 .subckt integ_loop vdd vss inp inn boop boon bufp bufn oop oon outp outn s2p s2n ivgp ivgn vcm ib nb
 
 * input buffer: capacitive, unity, crossed so that buf follows in;

@@ -3,9 +3,13 @@ source [file join [file dirname [info script]] wave.tcl]
 
 set f0 6000.0
 
+# the tap's target amplitude is 0.8 V times the record's share column where it has one
 proc measure_hd3 {file {target 0.8}} {
     global f0
     set record [wave::read $file]
+    if {[dict exists $record share]} {
+        set target [expr {$target * [lindex [dict get $record share] 0]}]
+    }
     set time [wave::column $record time]
     set tap {}
     foreach p [wave::column $record v(tapp)] n [wave::column $record v(tapn)] {

@@ -36,6 +36,25 @@ test hd3-amplitude-off {an amplitude 2% off 0.8 V is refused} -setup {
     measure_hd3 $file
 } -returnCodes error -match glob -result {*not within 1%*}
 
+test hd3-share {a record with a share column is held to 0.8 V times that share} -setup {
+    set file [makeFile {} half.dat]
+    set wrong [makeFile {} halfwrong.dat]
+    synth::tone $file 0.4 -75
+    synth::tone $wrong 0.8 -75
+    foreach name [list $file $wrong] {
+        set fh [open $name]
+        set lines [split [string trim [read $fh]] \n]
+        close $fh
+        set fh [open $name w]
+        puts $fh "[lindex $lines 0] share"
+        foreach line [lrange $lines 1 end] { puts $fh "$line 0.5" }
+        close $fh
+    }
+} -body {
+    list [expr {abs([dict get [measure_hd3 $file] hd3_dbc] + 75) < 0.5}] \
+        [catch {measure_hd3 $wrong} message] [string match {*not within 1%*} $message]
+} -result {1 1 1}
+
 test hd3-truncated {a record shorter than the coherent window fails} -setup {
     set file [makeFile {} short.dat]
     synth::tone $file 0.8 -63 20

@@ -219,3 +219,102 @@ proc synth::headroom {file {drop {}}} {
     }
     write $file $names $rows
 }
+
+# complex helpers for the model's synthetic records, {re im}
+proc synth::cmul {a b} {
+    lassign $a ar ai; lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc synth::cdiv {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+proc synth::cadd {args} {
+    set re 0.0; set im 0.0
+    foreach a $args { set re [expr {$re + [lindex $a 0]}]; set im [expr {$im + [lindex $a 1]}] }
+    list $re $im
+}
+
+# the ac record that the model's fit reads, made from the model's own equations with the
+# parameters p (a dict as the model card's, single-pole otas); q = 2 pC, cs 2 pF, cpad 1 pF
+proc synth::ac {file p} {
+    dict with p {}
+    set names {frequency}
+    foreach v {vin vcsa vghpf vtap vbuf vgint vsine vcmp} { lappend names real($v) imag($v) }
+    set rows {}
+    for {set k 0} {$k <= 50} {incr k} {
+        set f [expr {10 ** ($k / 10.0)}]
+        set s [list 0.0 [expr {2 * acos(-1) * $f}]]
+        set ota {}
+        foreach block {csa hpf int} {
+            set a0 [set a0_$block]
+            set gbw [set gbw_$block]
+            dict set ota $block [cdiv [list $a0 0.0] [cadd {1 0} [cmul $s [list [expr {$a0 / (2 * acos(-1) * $gbw)}] 0.0]]]]
+        }
+        set ct [expr {2e-12 + 1e-12 + $cpar_csa}]
+        set a [dict get $ota csa]
+        set y [cadd [cmul $s [list $cf 0]] [list [expr {1.0 / $rpr_csa}] 0]]
+        set vin [cdiv [cmul $s {2e-12 0}] [cadd [cmul $s [list $ct 0]] [cmul $y [cadd {1 0} $a]]]]
+        set vcsa [cmul {-1 0} [cmul $a $vin]]
+        set cin [expr {$ratio_hpf * 0.5e-12}]
+        set a [dict get $ota hpf]
+        set y [cadd [cmul $s {0.5e-12 0}] [list [expr {1.0 / $rpr_hpf}] 0]]
+        set vghpf [cdiv [cmul [cmul $s [list $cin 0]] $vcsa] \
+            [cadd [cmul $s [list [expr {$cin + $cpar_hpf}] 0]] [cmul $y [cadd {1 0} $a]]]]
+        set vtap [cmul {-1 0} [cmul $a $vghpf]]
+        set vbuf [cmul [list $gain_buf 0] [cdiv [cmul $s $vtap] [cadd $s [list [expr {2 * acos(-1) * $fc_buf}] 0]]]]
+        set a [dict get $ota int]
+        set inva [cdiv {1 0} $a]
+        set tau [expr {$r_int * 5e-12}]
+        set z [cadd $inva [cmul [cmul $s [list $tau 0]] [cadd {1 0} $inva]] \
+            [cmul [cmul $s $s] [list [expr {$tau * $r_int * $c_mid / 4}] 0]] [list $servo_lead 0] \
+            [cdiv [list $servo_g 0] [cadd {1 0} [cmul $s [list $servo_ts 0]]]]]
+        set vsine [cdiv [cmul {-1 0} $vbuf] $z]
+        set vgint [cmul {-1 0} [cmul $inva $vsine]]
+        set vcmp [cmul {0.8 0} [cdiv [cmul $s $vsine] [cadd $s [list [expr {2 * acos(-1) * $fc_cmp}] 0]]]]
+        set row [list $f]
+        foreach v [list $vin $vcsa $vghpf $vtap $vbuf $vgint $vsine $vcmp] { lappend row {*}$v }
+        lappend rows $row
+    }
+    write $file $names $rows
+}
+
+# a full-scale record for the model's cubic and comparator: tap t = h - a3 h^3 with h of
+# amplitude amp, a sine of amplitude sine leading it by 90 degrees, and a clock of 5 ns edges
+# that rise rise seconds after the sine's rising crossings and fall fall seconds after its
+# falling ones
+proc synth::fullscale {file amp a3 sine rise fall {vdd 1.8} {cycles 17} {step 0.2e-6}} {
+    set f0 6000.0
+    set w [expr {2 * acos(-1) * $f0}]
+    set period [expr {1 / $f0}]
+    set edge 5e-9
+    set end [expr {$cycles / $f0}]
+    # the grid, plus both ends of every clock edge so that the edges are in the record
+    set times {}
+    for {set i 0} {$i * $step <= $end + $step} {incr i} { lappend times [expr {$i * $step}] }
+    for {set n 0} {$n < $cycles} {incr n} {
+        foreach at [list [expr {($n + 0.5) * $period + $rise}] [expr {$n * $period + $fall}]] {
+            if {$at > 0 && $at + $edge < $end} { lappend times $at [expr {$at + $edge}] }
+        }
+    }
+    set times [lsort -real -unique $times]
+    set rows {}
+    set previous -1
+    foreach t $times {
+        if {$t - $previous < 1e-12} continue
+        set previous $t
+        set h [expr {$amp * cos($w * $t)}]
+        set tap [expr {$h - $a3 * $h ** 3}]
+        # the sine falls through zero at whole periods and rises at half periods
+        set sn [expr {-$sine * sin($w * $t)}]
+        set phase [expr {fmod($t, $period)}]
+        set up [expr {$period / 2 + $rise}]
+        set clk [expr {($phase >= $up || $phase < $fall) ? $vdd : 0.0}]
+        if {$phase >= $up && $phase < $up + $edge} { set clk [expr {$vdd * ($phase - $up) / $edge}] }
+        if {$phase >= $fall && $phase < $fall + $edge} { set clk [expr {$vdd * (1 - ($phase - $fall) / $edge)}] }
+        lappend rows [list $t [expr {0.8 + $tap / 2}] [expr {0.8 - $tap / 2}] \
+            [expr {0.8 + $sn / 2}] [expr {0.8 - $sn / 2}] $clk]
+    }
+    write $file {time v(tapp) v(tapn) v(sinp) v(sinn) v(clk)} $rows
+}
