@@ -453,3 +453,45 @@ settling error in the measured window (cycles 15 to 34), not a steady one: what 
 mismatch rows is how long the servo takes to absorb the swing's onset, tens of ms where the
 window starts at 2.5 ms. The rows stay pending (signoff/pending); a next attempt has to
 shorten that settling or shrink the onset's kick, and the tap's own drift has to be bounded.
+
+## The model's fit
+
+**One least-squares fit over the whole sweep missed the sine by 1 dB.** The first fit of
+model/fit.tcl took each block's parameters from its ports over 1 Hz to 100 kHz at once, the
+integrator as -1/h = 1/a + s r c (1 + 1/a) + lead + 1/(s ts) from the tap to the sine. On
+the run of the model bench at tt (signoff sim, build folder of this work, before the commit
+that adds the model) the model's tap was +0.11 dB and its sine -0.11 dB from the chain, then,
+with the buffer's high-pass added but fitted the same way, the sine +1.02 dB. Cause: the
+structure did not hold the blocks over four decades, so the least squares traded the band
+against the low end. The CSA and the HPF kept a compromise of +0.035 and +0.07 dB at 6 kHz
+between their pseudo-resistor's corner and their band; the integrator's servo is a low-pass
+sense (its integral gain falls below about 6 Hz, so the residual near 1 Hz was 16 dB), and the
+integrator's input is the buffer's output, whose bleed makes a high-pass at about 56 Hz and
+whose gain is 0.968, not 1. Fix: the CSA's and HPF's capacitors from the band 600 Hz to
+60 kHz and their pseudo-resistors from 1 to 30 Hz, alternated three times; the buffer fitted
+from its own output (gain and corner); the integrator read from the buffer's output, with the
+servo as g/(1 + s ts) (ts found by a scan and a golden-section search) and the resistor's
+midpoint lag as an s^2 term. At tt the model then meets the chain within 0.018 dB (tap) and
+0.015 dB (sine), 0.34 deg of phase, and 0.018 to 0.031 dB at the three corners.
+
+**The comparator's high-pass read from the operating point was 344 Hz.** A fit of the
+comparator's input high-pass from the small-signal response at the operating point gave a
+corner of 344 Hz, a lead of 1.5 us at 6 kHz, against edges measured within 0.3 us of the
+sine's crossings. Cause: at rest the bleeders sit at the peak clamp, where their conductance
+is highest; at full swing they conduct only at the peaks. Fix: the comparator's lag and
+offset come from its edges in the full-scale transient, and its corner is the model's
+default of 5 Hz unless the edges show a net lead.
+
+**The model's cubic does not carry the third harmonic away from full scale.** make hd3sweep on
+commit 6a8914c (doc/hd3sweep.md): the model, whose cubic is fitted to the tap's third
+harmonic at full scale, meets the transistors there (-82.15 against -82.07 dBc at tt) but
+gives -94.2 dBc at 50 % and -75.1 dBc at 150 %, where the transistors give -78.4 and -57.7
+dBc. Cause: the transistors' third harmonic is not one cubic law. At 50 % it is 3.6 dB above
+its full-scale figure, so two terms of opposite sign nearly cancel near full scale (a scratch
+script removed the tap's dc ramp over the window, 0.08 to 0.26 mV/ms, from the three records,
+and the figures moved by 0.2 dB at most, so it is not the drift); at 150 % the HPF's bootstrap
+gate keeps 45 mV of headroom (gate_headroom_hpf_mv in the same run, 262 mV at full scale),
+and its pseudo-resistor's nonlinearity takes over. Not fixed: a fifth-order term would need
+a second full-scale transient at each corner in CI (about 4 minutes of CPU each), and the
+150 % point would still need the gate's compliance in the model; the model's HD3 is good at
+full scale alone (signoff/pending: hd3_model).
