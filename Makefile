@@ -202,7 +202,7 @@ test: tcltest signoff
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist layout
+signoff: netlist layout model
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
