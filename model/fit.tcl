@@ -1,8 +1,8 @@
 # fits model/readout.va to the readout's blocks at the run's corner and compares the
 # model with the transistor chain at 6 kHz. Each block is read at its own ports in the
 # whole readout, where it has its real source and its next stage as load: the charge
-# source (cs, cpad), the csa, the hpf with its virtual grounds, the integrator with its
-# virtual grounds, the comparator's input high-pass.
+# source (cs, cpad), the csa, the hpf with its virtual grounds, the integrator's buffer, the
+# integrator with its virtual grounds, and the comparator's edges at full scale.
 source [file join [file dirname [info script]] .. meas wave.tcl]
 
 namespace eval fit {
@@ -310,22 +310,6 @@ proc fit::buffer {data lo hi} {
     return [dict create gain_buf [expr {1.0 / $k}] fc_buf [expr {$kt / $k / (2 * $pi)}]]
 }
 
-# comparator input: vsine/vcmp = k (1 + 1/(s tau)), the passive high-pass
-proc fit::comp_hp {data lo hi} {
-    variable pi
-    set rows {}
-    foreach i [points $data $lo $hi] {
-        set f [lindex [dict get $data frequency] $i]
-        set rhs [div [at $data vsine $i] [at $data vcmp $i]]
-        lappend rows [list [list [c 1] [div [c 1] [s $f]]] $rhs]
-    }
-    lassign [solve $rows] k kt
-    if {$k <= 0 || $kt <= 0} {
-        error "comparator high-pass out of range: $k, $kt"
-    }
-    return [dict create fc_cmp [expr {$kt / $k / (2 * $pi)}]]
-}
-
 # the tap's cubic from its third harmonic: t = h - a3 h^3 gives -a3 A^3/4 at 3 f0,
 # in phase with three times the fundamental's phase
 proc fit::cubic {record t0 t1} {
@@ -440,7 +424,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save inp inn xdut.qp xdut.qn xdut.xhpf.xloop.vgp xdut.xhpf.xloop.vgn tapp tapn
-+ xdut.xinteg.bufp xdut.xinteg.bufn xdut.xinteg.vgp xdut.xinteg.vgn sinp sinn xdut.xcomp.hp xdut.xcomp.hn clk vsup#branch
++ xdut.xinteg.bufp xdut.xinteg.bufn xdut.xinteg.vgp xdut.xinteg.vgn sinp sinn clk vsup#branch
 
 op
 let idd_ua = -1e6*vsup#branch
@@ -456,9 +440,8 @@ let vtap = v(tapp) - v(tapn)
 let vbuf = v(xdut.xinteg.bufp) - v(xdut.xinteg.bufn)
 let vgint = v(xdut.xinteg.vgp) - v(xdut.xinteg.vgn)
 let vsine = v(sinp) - v(sinn)
-let vcmp = v(xdut.xcomp.hp) - v(xdut.xcomp.hn)
 wrdata ac.dat real(vin) imag(vin) real(vcsa) imag(vcsa) real(vghpf) imag(vghpf)
-+ real(vtap) imag(vtap) real(vbuf) imag(vbuf) real(vgint) imag(vgint) real(vsine) imag(vsine) real(vcmp) imag(vcmp)
++ real(vtap) imag(vtap) real(vbuf) imag(vbuf) real(vgint) imag(vgint) real(vsine) imag(vsine)
 
 ac lin 1 6k 6k
 let tap_vpc = mag(v(tapp) - v(tapn))/2
@@ -569,7 +552,7 @@ proc fit::main {} {
     set chain [ngspice $dir blocks.sp {idd_ua vcm chain_tap_vpc chain_sine_vpc chain_sine_deg}]
 
     # small signal: each block over 1 Hz to 100 kHz, its ota from a decade either side of f0
-    set ac [read_ac [file join $dir ac.dat] {vin vcsa vghpf vtap vbuf vgint vsine vcmp}]
+    set ac [read_ac [file join $dir ac.dat] {vin vcsa vghpf vtap vbuf vgint vsine}]
     set params [dict create vcm_share [expr {[dict get $chain vcm] / $vdd}] \
         idd [expr {1e-6 * [dict get $chain idd_ua]}]]
     set params [dict merge $params [csa $ac 1 30 [expr {$f0 / 10}] [expr {$f0 * 10}]]]

@@ -7,7 +7,7 @@ source [file join $root tests cases synth.tcl]
 set known [dict create cf 1.0e-12 rpr_csa 50e9 cpar_csa 0.25e-12 a0_csa 1700 gbw_csa 2.3e6 \
     ratio_hpf 2.0 rpr_hpf 55e9 cpar_hpf 0.17e-12 a0_hpf 1700 gbw_hpf 1.6e6 \
     gain_buf 0.97 fc_buf 56 r_int 5.3e6 c_mid 0.4e-12 a0_int 1550 gbw_int 0.39e6 \
-    servo_lead 0.07 servo_g 2.0 servo_ts 24e-3 fc_cmp 5.0]
+    servo_lead 0.07 servo_g 2.0 servo_ts 24e-3]
 
 proc near {value expected share} {
     expr {abs($value / $expected - 1) < $share}
@@ -31,7 +31,7 @@ test model-blocks {each block's parameters come back from a record made with the
     set file [makeFile {} blocks.dat]
     synth::ac $file $known
 } -body {
-    set ac [fit::read_ac $file {vin vcsa vghpf vtap vbuf vgint vsine vcmp}]
+    set ac [fit::read_ac $file {vin vcsa vghpf vtap vbuf vgint vsine}]
     set fitted [dict merge [fit::csa $ac 1 30 600 60000] [fit::hpf $ac 1 30 600 60000] \
         [fit::buffer $ac 1 60000] [fit::integ $ac 1 60000]]
     set wrong {}
@@ -48,7 +48,7 @@ test model-ota {an ota's single pole comes back from its gain} -setup {
     set file [makeFile {} ota.dat]
     synth::ac $file $known
 } -body {
-    set ac [fit::read_ac $file {vin vcsa vghpf vtap vbuf vgint vsine vcmp}]
+    set ac [fit::read_ac $file {vin vcsa vghpf vtap vbuf vgint vsine}]
     set ota [fit::ota $ac vcsa vin 600 60000]
     list [near [dict get $ota a0] 1700 0.01] [near [dict get $ota gbw] 2.3e6 0.01]
 } -result {1 1}
@@ -57,7 +57,7 @@ test model-factor-two {a feedback capacitor twice as large reads twice as large}
     set file [makeFile {} double.dat]
     synth::ac $file [dict replace $known cf 2.0e-12]
 } -body {
-    set ac [fit::read_ac $file {vin vcsa vghpf vtap vbuf vgint vsine vcmp}]
+    set ac [fit::read_ac $file {vin vcsa vghpf vtap vbuf vgint vsine}]
     near [dict get [fit::csa $ac 1 30 600 60000] cf] 2.0e-12 0.005
 } -result 1
 
@@ -65,7 +65,7 @@ test model-missing-vector {a record without the integrator's virtual ground fail
     set file [makeFile {} short.dat]
     synth::ac $file $known
 } -body {
-    fit::read_ac $file {vin vcsa vghpf vtap vbuf vgint vsine vcmp vother}
+    fit::read_ac $file {vin vcsa vghpf vtap vbuf vgint vsine vother}
 } -returnCodes error -match glob -result {*no vector*}
 
 test model-garbled {a garbled record fails} -body {

@@ -241,7 +241,7 @@ proc synth::cadd {args} {
 proc synth::ac {file p} {
     dict with p {}
     set names {frequency}
-    foreach v {vin vcsa vghpf vtap vbuf vgint vsine vcmp} { lappend names real($v) imag($v) }
+    foreach v {vin vcsa vghpf vtap vbuf vgint vsine} { lappend names real($v) imag($v) }
     set rows {}
     for {set k 0} {$k <= 50} {incr k} {
         set f [expr {10 ** ($k / 10.0)}]
@@ -272,9 +272,8 @@ proc synth::ac {file p} {
             [cdiv [list $servo_g 0] [cadd {1 0} [cmul $s [list $servo_ts 0]]]]]
         set vsine [cdiv [cmul {-1 0} $vbuf] $z]
         set vgint [cmul {-1 0} [cmul $inva $vsine]]
-        set vcmp [cmul {0.8 0} [cdiv [cmul $s $vsine] [cadd $s [list [expr {2 * acos(-1) * $fc_cmp}] 0]]]]
         set row [list $f]
-        foreach v [list $vin $vcsa $vghpf $vtap $vbuf $vgint $vsine $vcmp] { lappend row {*}$v }
+        foreach v [list $vin $vcsa $vghpf $vtap $vbuf $vgint $vsine] { lappend row {*}$v }
         lappend rows $row
     }
     write $file $names $rows
