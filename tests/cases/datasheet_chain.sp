@@ -1,0 +1,3 @@
+chain
+.include ../build/readout.spice
+.end
