@@ -4,14 +4,14 @@
 // its operating point. Signals are differential around vcm; the charge
 // comes in through the user's own sense capacitors at inp and inn.
 //
-//   csa    -s / h = (s cf + 1/rpr_csa)(1 + 1/a) + s ct / a,
+//   csa    -s q / vcsa = (s cf + 1/rpr_csa)(1 + 1/a) + s ct / a,
 //          ct = cs + cpad + cpar_csa
-//   hpf    -s cin / h = (s cf2 + 1/rpr_hpf)(1 + 1/a) + s (cin + cpar_hpf) / a,
+//   hpf    -s cin vcsa / h = (s cf2 + 1/rpr_hpf)(1 + 1/a) + s (cin + cpar_hpf) / a,
 //          cin = ratio_hpf cf2
 //   tap    t = h - a3 h^3
 //   buffer b = gain_buf t s / (s + 2 pi fc_buf)
-//   integ  -b / h = 1/a + s r_int c_int (1 + 1/a) + s^2 r_int^2 c_int c_mid / 4
-//                   + servo_lead + servo_g / (1 + s servo_ts)
+//   integ  -b / sine = 1/a + s r_int c_int (1 + 1/a) + s^2 r_int^2 c_int c_mid / 4
+//                      + servo_lead + servo_g / (1 + s servo_ts)
 //   comp   clk = vdd (1 + tanh((u - voff_cmp) / w_cmp)) / 2, u the sine
 //          through a high-pass at fc_cmp and a lag of td_cmp
 

@@ -49,8 +49,8 @@ stability bench opens the loop between them, on the drawn cell as well as the sc
 
 ## Results
 
-The table below is the specification as the last sign-off run worded it, the same table as
-doc/datasheet.md's; doc/results.md holds every row of that run, the project's own rows too,
+The table below gives each row of the specification over the last sign-off run (least,
+typical and greatest figure), the same table as doc/datasheet.md's; doc/results.md holds every row of that run, the project's own rows too,
 with the sign-off's notes on which cells were simulated from their netlists. The CSA is drawn
 and extracted (capacitance only); the other blocks are simulated from their schematics with
 estimated wire loads. The rows not yet met are listed in signoff/pending with their best
@@ -138,7 +138,8 @@ locked rows of signoff/readout.limits.toml (the whole readout) and signoff/csa.l
 drawn CSA alone: DRC, LVS, extraction and its noise) at every corner and under mismatch. Its last line is the verdict:
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
 signoff/pending, which CI prints; nothing listed there is signed off. The SKY130 kit is found
-through PDK_ROOT.
+through PDK_ROOT. `make plots` alone needs Python 3 with venv: it installs matplotlib and its
+dependencies, pinned in plots/requirements.txt, from PyPI into build/venv.
 
 ## Layout of the repository
 
