@@ -147,40 +147,52 @@ proc fit::ota {data out in lo hi} {
     return [dict create a0 $a0 gbw [expr {1.0 / ($u1 * 2 * $pi)}]]
 }
 
-# csa: s q / vin = s ct + (s cf + 1/rpr)(1 + a), a = -vcsa/vin; cf and ct from the
-# band [lo, hi], the pseudo-resistor from the low end [low, corner] with them held
-proc fit::csa {data low corner lo hi} {
-    variable q
-    variable cs
-    variable cpad
+# a stage whose equation is sum_k x_k b_k + g c = r at each point {f b c r}: the x_k (its
+# capacitors) from the band [lo, hi], g (its pseudo-resistor's conductance) from the points
+# at or below corner with the x_k held, alternated three times from g = 0
+proc fit::band_and_corner {name points lo hi corner} {
     set g 0.0
     foreach pass {1 2 3} {
         set band {}
         set end {}
-        foreach i [points $data $low $hi] {
-            set f [lindex [dict get $data frequency] $i]
-            set vin [at $data vin $i]
-            set a1 [add [c 1] [div [c -1] [div $vin [at $data vcsa $i]]]]
-            set rhs [div [mul [s $f] [c $q]] $vin]
-            if {$f >= $lo} {
-                lappend band [list [list [s $f] [mul [s $f] $a1]] [sub $rhs [mul [c $g] $a1]]]
+        foreach point $points {
+            lassign $point f basis cg rhs
+            if {$f >= $lo && $f <= $hi} {
+                lappend band [list $basis [sub $rhs [mul [c $g] $cg]]]
             }
             if {$f <= $corner} {
-                lappend end [list $f $a1 $rhs]
+                lappend end $point
             }
         }
         if {[llength $band] < 3 || [llength $end] < 3} {
-            error "csa fit: fewer than 3 points in the band or at the low end"
+            error "$name fit: fewer than 3 points in the band or at the low end"
         }
-        lassign [solve $band] ct cf
+        set x [solve $band]
         set rows {}
         foreach point $end {
-            lassign $point f a1 rhs
-            set rest [sub $rhs [add [mul [s $f] [c $ct]] [mul [mul [s $f] [c $cf]] $a1]]]
-            lappend rows [list [list $a1] $rest]
+            lassign $point f basis cg rhs
+            set rest $rhs
+            foreach term $basis value $x { set rest [sub $rest [mul $term [c $value]]] }
+            lappend rows [list [list $cg] $rest]
         }
         set g [lindex [solve $rows] 0]
     }
+    return [list {*}$x $g]
+}
+
+# csa: s q / vin = s ct + s cf (1 + a) + (1 + a)/rpr, a = -vcsa/vin
+proc fit::csa {data low corner lo hi} {
+    variable q
+    variable cs
+    variable cpad
+    set points {}
+    foreach i [points $data $low $hi] {
+        set f [lindex [dict get $data frequency] $i]
+        set vin [at $data vin $i]
+        set a1 [add [c 1] [div [c -1] [div $vin [at $data vcsa $i]]]]
+        lappend points [list $f [list [s $f] [mul [s $f] $a1]] $a1 [div [mul [s $f] [c $q]] $vin]]
+    }
+    lassign [band_and_corner csa $points $lo $hi $corner] ct cf g
     if {$cf <= 0 || $g <= 0} {
         error "csa fit out of range: cf $cf, 1/rpr $g"
     }
@@ -188,41 +200,20 @@ proc fit::csa {data low corner lo hi} {
         ct $ct]
 }
 
-# hpf: cin (s vcsa/vg - s) - s cpar - (1 + a)/rpr = s cf2 (1 + a), a = -vtap/vg; cin and
-# cpar from the band, the pseudo-resistor from the low end, as the csa
+# hpf: cin (s vcsa/vg - s) - s cpar - (1 + a)/rpr = s cf2 (1 + a), a = -vtap/vg
 proc fit::hpf {data low corner lo hi} {
     variable cf2
-    set g 0.0
-    foreach pass {1 2 3} {
-        set band {}
-        set end {}
-        foreach i [points $data $low $hi] {
-            set f [lindex [dict get $data frequency] $i]
-            set vg [at $data vghpf $i]
-            set a1 [add [c 1] [div [c -1] [div $vg [at $data vtap $i]]]]
-            set sf [s $f]
-            set b1 [mul $sf [sub [div [at $data vcsa $i] $vg] [c 1]]]
-            set b2 [mul [c -1] $sf]
-            set rhs [mul [mul $sf [c $cf2]] $a1]
-            if {$f >= $lo} {
-                lappend band [list [list $b1 $b2] [add $rhs [mul [c $g] $a1]]]
-            }
-            if {$f <= $corner} {
-                lappend end [list $b1 $b2 $a1 $rhs]
-            }
-        }
-        if {[llength $band] < 3 || [llength $end] < 3} {
-            error "hpf fit: fewer than 3 points in the band or at the low end"
-        }
-        lassign [solve $band] cin cpar
-        set rows {}
-        foreach point $end {
-            lassign $point b1 b2 a1 rhs
-            set rest [sub [add [mul $b1 [c $cin]] [mul $b2 [c $cpar]]] $rhs]
-            lappend rows [list [list $a1] $rest]
-        }
-        set g [lindex [solve $rows] 0]
+    set points {}
+    foreach i [points $data $low $hi] {
+        set f [lindex [dict get $data frequency] $i]
+        set vg [at $data vghpf $i]
+        set a1 [add [c 1] [div [c -1] [div $vg [at $data vtap $i]]]]
+        set sf [s $f]
+        set b1 [mul $sf [sub [div [at $data vcsa $i] $vg] [c 1]]]
+        set b2 [mul [c -1] $sf]
+        lappend points [list $f [list $b1 $b2] [mul [c -1] $a1] [mul [mul $sf [c $cf2]] $a1]]
     }
+    lassign [band_and_corner hpf $points $lo $hi $corner] cin cpar g
     if {$cin <= 0 || $g <= 0} {
         error "hpf fit out of range: cin $cin, 1/rpr $g"
     }
