@@ -1,26 +1,28 @@
-.subckt ota_core vdd vss inp inn outp outn senp senn vcm ib k=1
+.subckt ota_core vdd vss inp inn outp outn senp senn vcm ib k=1 tail=14 wsink=3.21
 
 * reference, w=7/k: every branch mirrors from ib at k times the unit,
 * so the fold stays balanced at any k and on a shared line
 xref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={7/k} l=4 ad={2.03/k} as={2.03/k} pd={14/k+0.58} ps={14/k+0.58}
 
-* tail, 14 units
-xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=4 ad=28.4 as=28.4 pd=196.58 ps=196.58
+* tail, 14 units; the csa takes 16 for its pair's gm at ss, 70 c, where
+* the sinks' thermal noise over the pair's gm sets its noise
+xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={7*tail} l=4 ad={2.03*tail} as={2.03*tail} pd={14*tail+0.58} ps={14*tail+0.58}
 
 * input pair, lvt for headroom at ss_cold; short and wide for gm/id, 56 um2 for 1/f
 xinp fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xinn fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * fold sinks: half the tail plus the top source less the trim, about
-* 7 x xbn a side; long for low gm and 1/f
-xsinkp1 fp nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
-xsinkp2 fp nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
-xsinkp3 fp nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
-xsinkp4 fp nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
-xsinkn1 fn nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
-xsinkn2 fn nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
-xsinkn3 fn nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
-xsinkn4 fn nbias vss vss sky130_fd_pr__nfet_01v8 w=3.21 l=20 ad=0.93 as=0.93 pd=7.0 ps=7.0
+* 7 x xbn a side at 14 units of tail; long for low gm and 1/f. wsink is
+* trimmed for the output common mode against vcm (3.575 at 16 units)
+xsinkp1 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=20 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
+xsinkp2 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=20 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
+xsinkp3 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=20 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
+xsinkp4 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=20 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
+xsinkn1 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=20 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
+xsinkn2 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=20 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
+xsinkn3 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=20 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
+xsinkn4 fn nbias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=20 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
 
 * cmfb share of the fold, two copies of its diode a side: the cmfb
 * tail a side with the output at vcm; four copies cost 15 deg of cm margin

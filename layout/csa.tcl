@@ -703,17 +703,17 @@ set middle [expr {3 * $sx + $w3 / 2}]
 lay::row [lay::cmavg avn_ outn]
 lay::row [lay::cmavg avp_ outp]
 lay::row {
-    {sinkp1 n 3.21 20 1 fp nbias vss vss}
-    {sinkn1 n 3.21 20 1 fn nbias vss vss}
-    {sinkp2 n 3.21 20 1 fp nbias vss vss}
-    {sinkn2 n 3.21 20 1 fn nbias vss vss}
+    {sinkp1 n 3.575 20 1 fp nbias vss vss}
+    {sinkn1 n 3.575 20 1 fn nbias vss vss}
+    {sinkp2 n 3.575 20 1 fp nbias vss vss}
+    {sinkn2 n 3.575 20 1 fn nbias vss vss}
     {bn n 1.78 20 1 nbias nbias vss vss}
 }
 lay::row {
-    {sinkn3 n 3.21 20 1 fn nbias vss vss}
-    {sinkp3 n 3.21 20 1 fp nbias vss vss}
-    {sinkn4 n 3.21 20 1 fn nbias vss vss}
-    {sinkp4 n 3.21 20 1 fp nbias vss vss}
+    {sinkn3 n 3.575 20 1 fn nbias vss vss}
+    {sinkp3 n 3.575 20 1 fp nbias vss vss}
+    {sinkn4 n 3.575 20 1 fn nbias vss vss}
+    {sinkp4 n 3.575 20 1 fp nbias vss vss}
     {pcn n 0.5 16 1 pcas nbias vss vss}
 }
 lay::row {
@@ -729,7 +729,7 @@ lay::row {
     {nbd n 1 8 1 nb nb vss vss}
 }
 lay::row {
-    {tail pl 14 4 7 tail ib vdd vdd}
+    {tail pl 14 4 8 tail ib vdd vdd}
     {ref pl 7 4 1 ib ib vdd vdd}
     {bp pl 7 4 1 nbias ib vdd vdd}
     {ncp pl 1.68 4 1 ncas ib vdd vdd}
