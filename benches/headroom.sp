@@ -17,7 +17,9 @@ xclk clk vdd 0 clkload
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=6
+* twelve digits: steps of under a nanosecond at the comparator's edges must
+* still print as increasing times at 2.5 ms
+option numdgt=12
 set otas = ( xdut.xcsa.xota xdut.xhpf.xloop.xota.xcore xdut.xinteg.xloop.xbuf.xcore xdut.xinteg.xloop.xint.xcore )
 set vlist = ( v(xdut.qp) v(xdut.qn) v(tapp) v(tapn) v(xdut.xinteg.bufp) v(xdut.xinteg.bufn) v(sinp) v(sinn) )
 foreach o $otas
