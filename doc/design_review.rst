@@ -61,6 +61,11 @@ simulation on the first transistor cut, and all four held (doc/failures.md has t
      - medium
      - Pseudo-resistors of 57 to 62 Gohm, a large lvt input pair, long fold sinks.
      - noise at every corner, contributions printed by the noise bench
+   * - R39
+     - R8 closed on ff_hot at 70 C alone; slow transistors at 70 C gave 120.8 nV/rtHz.
+     - low
+     - CSA tail from 14 to 16 units, its fold sinks widened.
+     - noise at each corner at 0, 27 and 70 C
    * - R9
      - The phase budget left out R's distributed capacitance and a low pseudo-resistor corner.
      - medium

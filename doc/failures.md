@@ -58,6 +58,33 @@ the CMFB average, the sense node was pulled up by the CMFB pair's gate capacitan
 took milliseconds to return, leaving the outputs 125 mV (tt) and 157 mV (ss_cold) below vcm. The
 averaging element is now about 1 Gohm, and the outputs reach vcm within 0.2 ms.
 
+**Noise over the limit at slow transistors and 70 C (noise bench, extracted CSA, ss, 1.62 V,
+70 C, passives high).** Once the noise row ran at 0, 27 and 70 C at each corner, the CSA with a
+14-unit tail gave 120.83 nV/rtHz there against 120 (100.41 and 107.51 at 0 and 27 C). Cause:
+the bench's .noise contributions (schematic, 118.35) put 36 % of the output noise power in the
+fold sinks' thermal noise and 13 % in their flicker noise, 19 and 16 % in the input pair's.
+Both are referred through the pair's gm, and at a fixed current the pair's gm/id falls with
+kT/q (21 /V at 70 C), while the 2 pF source and the high capacitor corner hold the noise gain
+up. The sinks are already at the kit's longest nfet (20 um), and moving their drains up by
+47 mV raised the noise to 120.3. Scratch copies of the bench's deck (schematic, same point):
+every OTA current of the CSA 1.2 times (k = 1.2) gave 111.85 for about 1 uA more; the tail
+alone at 16 units gave 111.7 for 0.5 uA, at 18 units 106.6 for 1 uA. Fix: a 16-unit tail in
+the CSA, with its fold sinks widened from 3.21 to 3.575 um. The sinks' width sets the output
+common mode against vcm through the CMFB's small trim range (about 0.37 mV per nm of width),
+so it was chosen for the same spread about vcm as before (-12 to +23 mV over the 9 points).
+The extracted CSA gives 114.02 at the same point (signoff run signoff/csa.toml on 4e20d58).
+The CSA now draws 5.93 uA at tt (the supply of the sign-off's noise deck at its operating
+point, tt, 27 C, its reference branch included),
+about 0.4 uA over its 5.5 uA share of the architecture's budget; the readout draws 15.53 uA
+(idd, signoff run on 4e20d58), inside the 17 uA sum. Under mismatch the changed devices shift
+the simulator's mismatch draws, so no seed pairs with its former self. Over the 20 seeds at tt
+the sine's mean over the last cycle has an rms of 12.7 mV against 14.8 on 9032af2 with the CSA
+extracted, and 17.0 against 19.6 with it from its schematic (signoff sim top --samples 20 on
+each tree, the records read with meas/wave.tcl); the largest of 20 draws moves by half between
+two draws of the same tree (28.4 and 44.3 mV on 9032af2), so the new largest (30.1 mV) and
+seed 19's falling edge at 1.06 us, read now that its window passes the drift check, do not show
+a worse circuit.
+
 ## OTA common mode and gain, second cut
 
 **Output common mode off vcm at low k (scratch OTA deck with resistive feedback, tt).** At k=0.55
