@@ -14,7 +14,8 @@
 
 * inverting: inp feeds the ota's inn. 16 units of tail where the other
 * stages take 14: at ss, 70 c the pair's gm/id falls with ut and the fold
-* sinks' thermal noise over it sets the input-referred noise
+* sinks' thermal noise over it sets the input-referred noise; wsink holds
+* the output common mode at vcm with the larger tail
 xota vdd vss inn inp oop oon outp outn vcm ib ota_core tail=16 wsink=3.575
 
 * cf, 4 units of 250 ff a side; top plate on the input, so the bottom

@@ -4,8 +4,7 @@
 * so the fold stays balanced at any k and on a shared line
 xref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={7/k} l=4 ad={2.03/k} as={2.03/k} pd={14/k+0.58} ps={14/k+0.58}
 
-* tail, 14 units; the csa takes 16 for its pair's gm at ss, 70 c, where
-* the sinks' thermal noise over the pair's gm sets its noise
+* tail, tail units (14 unless a stage sets it; the csa gives its reason)
 xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={7*tail} l=4 ad={2.03*tail} as={2.03*tail} pd={14*tail+0.58} ps={14*tail+0.58}
 
 * input pair, lvt for headroom at ss_cold; short and wide for gm/id, 56 um2 for 1/f
@@ -14,7 +13,7 @@ xinn fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 p
 
 * fold sinks: half the tail plus the top source less the trim, about
 * 7 x xbn a side at 14 units of tail; long for low gm and 1/f. wsink is
-* trimmed for the output common mode against vcm (3.575 at 16 units)
+* trimmed with the tail for the output common mode against vcm
 xsinkp1 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=20 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
 xsinkp2 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=20 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
 xsinkp3 fp nbias vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=20 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}

@@ -74,9 +74,9 @@ common mode against vcm through the CMFB's small trim range (about 0.37 mV per n
 so it was chosen for the same spread about vcm as before (-12 to +23 mV over the 9 points).
 The extracted CSA gives 114.02 at the same point (signoff run signoff/csa.toml on 4e20d58).
 The CSA now draws 5.93 uA at tt (the supply of the sign-off's noise deck at its operating
-point, tt, 27 C, its reference branch included),
-about 0.4 uA over its 5.5 uA share of the architecture's budget; the readout draws 15.53 uA
-(idd, signoff run on 4e20d58), inside the 17 uA sum. Under mismatch the changed devices shift
+point, tt, 27 C, its reference branch included), about 0.4 uA over its 5.5 uA share of the
+architecture's budget; the readout draws 15.53 uA (idd, signoff run on 4e20d58), inside the
+17 uA sum. Under mismatch the changed devices shift
 the simulator's mismatch draws, so no seed pairs with its former self. Over the 20 seeds at tt
 the sine's mean over the last cycle has an rms of 12.7 mV against 14.8 on 9032af2 with the CSA
 extracted, and 17.0 against 19.6 with it from its schematic (signoff sim top --samples 20 on
