@@ -1,7 +1,7 @@
 * bias: iref (1 ua) mirrored into a 250 na line for each block and a 2 na line for each
 * block's pseudo-resistors; vcm = 4/9 vdd from nine equal diodes, about 0.8 v; a self-timed
-* boost raises the nanoamp lines about 100 times for about 1 ms after power-up so the
-* pseudo-resistor nodes settle well inside the start-up time
+* boost raises the nanoamp lines about 100 times for about 1 ms after power-up to shorten
+* the settling of the pseudo-resistor nodes
 
 .subckt bias vdd vss iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp
 

@@ -30,8 +30,8 @@ The clock comparator removes the sine's dc with a passive high-pass of native-vt
 capacitors and picoamp bleeders, amplifies it in a folded NMOS pair and a gain stage and
 squares it with inverters. A bias block mirrors the reference into a 250 nA line and a
 2 nA line for each block, makes the common mode vcm = 4/9 vdd from nine equal diodes, and
-boosts the nanoamp lines for about 1 ms after power-up so that every pseudo-resistor node
-settles well inside the start-up time.
+boosts the nanoamp lines for about 1 ms after power-up to shorten the settling of the
+pseudo-resistor nodes.
 
 ## Signals
 
@@ -139,6 +139,11 @@ clock and tap are running within 1.41 ms at tt in both views.
 
 ![start-up](plot_startup.png)
 
+The start-up time counts the clock's period and the tap's amplitude. The sine's dc settles
+more slowly, with the servo: after a power-up in 1 us with the resonator already at full
+amplitude, the clock's edges at tt and ss_cold still stand more than 1 us from the sine's
+zero crossings 20 ms later.
+
 The CSA as drawn (Magic, from layout/csa.tcl): a common-centroid input pair and unit
 capacitors.
 
@@ -222,5 +227,7 @@ supply dependence other than vcm's and the clock's swing, no start-up and no mis
   measured window even without mismatch (doc/crossings.md).
 - At 10 % of full scale and below, the clock's rising edge leads the sine's zero crossing by
   about 1 us or more (plot above); the edge rows hold at full scale.
+- After a power-up in 1 us with the resonator at full amplitude, the clock's edges at tt and
+  ss_cold still stand more than 1 us from the sine's zero crossings 20 ms later.
 - The CSA alone is drawn; the other blocks are simulated from their schematics with
   estimated wire loads.
