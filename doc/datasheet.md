@@ -141,8 +141,11 @@ clock and tap are running within 1.41 ms at tt in both views.
 
 The start-up time counts the clock's period and the tap's amplitude. The sine's dc settles
 more slowly, with the servo: after a power-up in 1 us with the resonator already at full
-amplitude, the clock's edges at tt and ss_cold still stand more than 1 us from the sine's
-zero crossings 20 ms later.
+amplitude, the clock's edges stand more than 1 us from the sine's zero crossings until
+17.5 ms at tt and 6.3 ms at ss_cold (14 and 13 ms with the CSA from its schematic). At 20 ms
+the sine's dc is still about -16 mV at tt, and the edges stand up to 0.88 us from its
+crossings. (Scratch copy of the start-up bench with the supply's ramp at 1 us and the sine
+saved, run to 21 ms at tt and ss_cold in both views on commit f08b632.)
 
 The CSA as drawn (Magic, from layout/csa.tcl): a common-centroid input pair and unit
 capacitors.
@@ -227,7 +230,7 @@ supply dependence other than vcm's and the clock's swing, no start-up and no mis
   measured window even without mismatch (doc/crossings.md).
 - At 10 % of full scale and below, the clock's rising edge leads the sine's zero crossing by
   about 1 us or more (plot above); the edge rows hold at full scale.
-- After a power-up in 1 us with the resonator at full amplitude, the clock's edges at tt and
-  ss_cold still stand more than 1 us from the sine's zero crossings 20 ms later.
+- After a power-up in 1 us with the resonator at full amplitude, the clock's edges stand more
+  than 1 us from the sine's zero crossings for up to 17.5 ms (tt), while the sine's dc settles.
 - The CSA alone is drawn; the other blocks are simulated from their schematics with
   estimated wire loads.
