@@ -1,7 +1,45 @@
-# time from power-up until the clock and the tap are both running
+# time from power-up until the clock and the tap are both running; the tap's final is the
+# same resonator's tap in a run from the operating point (RECORD_ref.dat beside the record)
 source [file join [file dirname [info script]] wave.tcl]
 
 set f0 6000.0
+
+# half the peak-to-peak of y in each whole period from t = 0
+proc cycle_amplitudes {time y period} {
+    set windows {}
+    set count [expr {int([lindex $time end] / $period)}]
+    for {set k 0} {$k < $count} {incr k} {
+        lappend windows [list [expr {$k * $period}] [expr {($k + 1) * $period}]]
+    }
+    set amplitudes {}
+    foreach stats [wave::cycle_stats $time $y $windows] {
+        lappend amplitudes [lindex $stats 1]
+    }
+    return [list $windows $amplitudes]
+}
+
+proc differential {record p n} {
+    set result {}
+    foreach a [wave::column $record $p] b [wave::column $record $n] {
+        lappend result [expr {$a - $b}]
+    }
+    return $result
+}
+
+proc mean_of {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# the signed distance from t to the nearest time in times, Inf if times is empty
+proc nearest {t times} {
+    set best Inf
+    foreach c $times {
+        if {abs($t - $c) < abs($best)} {
+            set best [expr {$t - $c}]
+        }
+    }
+    return $best
+}
 
 proc measure_startup {file} {
     global f0
@@ -10,11 +48,11 @@ proc measure_startup {file} {
     set time [wave::column $record time]
     set tend [lindex $time end]
     wave::covers $record 0.025
+    set reference [wave::read "[file rootname $file]_ref.dat"]
+    wave::covers $reference [expr {20 * $period - 1e-6}]
     set clk [wave::column $record v(clk)]
-    set tap {}
-    foreach p [wave::column $record v(tapp)] n [wave::column $record v(tapn)] {
-        lappend tap [expr {$p - $n}]
-    }
+    set tap [differential $record v(tapp) v(tapn)]
+    set notes {}
 
     # clock: the last period off by more than 1% marks the start of good running
     set level [expr {[tcl::mathfunc::max {*}$clk] / 2}]
@@ -35,40 +73,75 @@ proc measure_startup {file} {
         error "clock stops at [format %.2f [expr {[lindex $edges end] * 1e3}]] ms, before the record ends"
     }
 
-    # tap: cycle amplitudes against the mean of the last five cycles
-    set windows {}
-    set count [expr {int($tend / $period)}]
-    for {set k 0} {$k < $count} {incr k} {
-        lappend windows [list [expr {$k * $period}] [expr {($k + 1) * $period}]]
-    }
-    set amplitudes {}
-    foreach stats [wave::cycle_stats $time $tap $windows] {
-        lappend amplitudes [lindex $stats 1]
-    }
-    set last [lrange $amplitudes end-4 end]
-    set final [expr {[tcl::mathop::+ {*}$last] / 5.0}]
+    # the final tap: the last five cycles of the run from the operating point, which must be
+    # steady and within 10% of 2q/cf at this corner
+    set ref_time [wave::column $reference time]
+    lassign [cycle_amplitudes $ref_time [differential $reference v(tapp) v(tapn)] $period] \
+        ref_windows ref_amplitudes
+    set last [lrange $ref_amplitudes end-4 end]
+    set final [mean_of $last]
     foreach value $last {
         if {abs($value / $final - 1) > 0.01} {
-            error "tap still moving over the last five cycles"
+            error "the reference tap is still moving over its last five cycles"
         }
     }
-    # the settled tap against 2q/cf, as in the top bench's cycles
-    set q_amplitude [lindex [lindex [wave::cycle_stats $time [wave::column $record v(q)] [lrange $windows end-4 end]] end] 1]
-    set cf_pf [expr {[lindex [wave::column $record i(vcfm)] end] / 1e3 * 1e12}]
+    set q_amplitude [lindex [wave::cycle_stats $ref_time [wave::column $reference v(q)] \
+        [lrange $ref_windows end-4 end]] end 1]
+    set cf_pf [expr {[lindex [wave::column $reference i(vcfm)] end] / 1e3 * 1e12}]
     set expected [expr {2 * $q_amplitude / $cf_pf}]
     if {abs($final / $expected - 1) > 0.1} {
         error "tap settles at [format %.4f $final] V, not within 10% of 2q/cf = [format %.4f $expected] V"
     }
 
+    # the power-up's tap, each cycle against that final
+    lassign [cycle_amplitudes $time $tap $period] windows amplitudes
     set tap_ok 0.0
     foreach amplitude $amplitudes window $windows {
         if {abs($amplitude / $final - 1) > 0.05} {
             set tap_ok [lindex $window 1]
         }
     }
+    set tap_end [expr {[mean_of [lrange $amplitudes end-4 end]] / $final - 1}]
+    if {$tap_ok >= [lindex $windows end 1]} {
+        lappend notes "the tap is still more than 5% from its final in the record's last cycle\
+            ([format %+.1f [expr {100 * $tap_end}]] % over its last five)"
+    }
+
+    # the virtual grounds' dc: at the operating point, and over the record's last cycle
+    set in_op [expr {([lindex [wave::column $reference v(inp)] 0] + [lindex [wave::column $reference v(inn)] 0]) / 2}]
+    set t1 [lindex $windows end 1]
+    set t0 [expr {$t1 - $period}]
+    set in_end [expr {([lindex [wave::cycle_stats $time [wave::column $record v(inp)] [list [list $t0 $t1]]] 0 0] \
+        + [lindex [wave::cycle_stats $time [wave::column $record v(inn)] [list [list $t0 $t1]]] 0 0]) / 2}]
+
+    # the clock's edges against the sine's zero crossings of the same sense: the last edge
+    # more than 1 us away marks the time from which they all stand within 1 us
+    set sine [differential $record v(sinp) v(sinn)]
+    set clk_fall [wave::crossings $time $clk $level falling]
+    set sine_rise [wave::crossings $time $sine 0 rising]
+    set sine_fall [wave::crossings $time $sine 0 falling]
+    set edges_ok 0.0
+    set end_offsets {}
+    foreach {clock_edges sine_edges} [list $edges $sine_rise $clk_fall $sine_fall] {
+        foreach edge $clock_edges {
+            set offset [nearest $edge $sine_edges]
+            if {abs($offset) > 1e-6} {
+                set edges_ok [expr {max($edges_ok, $edge)}]
+            }
+            if {$edge > $tend - 5 * $period} {
+                lappend end_offsets [expr {abs($offset) * 1e6}]
+            }
+        }
+    }
+    if {$edges_ok > $tend - $period} {
+        lappend notes "the clock's edges still stand more than 1 us from the sine's crossings in the record's last period"
+    }
+
     set t_run [expr {max($clock_ok, $tap_ok)}]
-    return [dict create t_run_ms [expr {$t_run * 1e3}] t_clock_ms [expr {$clock_ok * 1e3}] \
-        t_tap_ms [expr {$tap_ok * 1e3}] tap_final_v $final tap_err_pct [expr {100 * ($final / $expected - 1)}]]
+    return [dict create notes $notes t_run_ms [expr {$t_run * 1e3}] t_clock_ms [expr {$clock_ok * 1e3}] \
+        t_tap_ms [expr {$tap_ok * 1e3}] tap_final_v $final tap_err_pct [expr {100 * ($final / $expected - 1)}] \
+        tap_end_pct [expr {100 * $tap_end}] in_op_v $in_op in_end_v $in_end \
+        t_edges_ms [expr {$edges_ok * 1e3}] edges_end_us [tcl::mathfunc::max {*}$end_offsets]]
 }
 
 if {[info script] eq $argv0} {

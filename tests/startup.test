@@ -41,14 +41,14 @@ test startup-clock-stops {a clock that stops at 18 ms fails, though its last per
     measure_startup $file
 } -returnCodes error -match glob -result {*clock stops at*}
 
-test startup-tap-small {a tap that settles at 1% of 2q/cf fails} -setup {
+test startup-tap-small {a reference tap at 1% of 2q/cf fails} -setup {
     set file [makeFile {} startup.dat]
     synth::startup $file 1e-3 0.5e-3 -tapfinal 0.008
 } -body {
     measure_startup $file
 } -returnCodes error -match glob -result {*not within 10% of 2q/cf*}
 
-test startup-tap-error {a tap 3% above 2q/cf reads +3 %, one 3% below reads -3 %} -setup {
+test startup-tap-error {a reference tap 3% above 2q/cf reads +3 %, one 3% below reads -3 %} -setup {
     set high [makeFile {} high.dat]
     set low [makeFile {} low.dat]
     synth::startup $high 1e-3 0.5e-3 -tapfinal 0.824
@@ -58,4 +58,50 @@ test startup-tap-error {a tap 3% above 2q/cf reads +3 %, one 3% below reads -3 %
         [format %.1f [dict get [measure_startup $low] tap_err_pct]]
 } -result {3.0 -3.0}
 
+test startup-tap-low {a tap that levels off 25% under the reference runs the figure to the end of the record's last whole cycle} -setup {
+    set file [makeFile {} startup.dat]
+    synth::startup $file 1e-3 0.5e-3 -tapfinal 0.6 -reffinal 0.8
+} -body {
+    set figures [measure_startup $file]
+    list [format %.2f [dict get $figures t_run_ms]] [format %.1f [dict get $figures tap_end_pct]] \
+        [llength [dict get $figures notes]]
+} -result {24.83 -25.0 1}
+
+test startup-no-reference {a record without its reference run fails} -setup {
+    set file [makeFile {} startup.dat]
+    synth::startup $file 1e-3 0.5e-3 -noref 1
+    file delete [file join [file dirname $file] startup_ref.dat]
+} -body {
+    measure_startup $file
+} -returnCodes error -match glob -result {*startup_ref.dat: no such record*}
+
+test startup-edges {sine crossings 2 us ahead of the clock until 12 ms: the edges stand within 1 us from the first edge after it} -setup {
+    set file [makeFile {} startup.dat]
+    synth::startup $file 1e-3 0.5e-3 -edgeoff 2e-6 -edgeuntil 12e-3
+} -body {
+    set figures [measure_startup $file]
+    list [expr {[dict get $figures t_edges_ms] > 11.9 && [dict get $figures t_edges_ms] < 12.0}] \
+        [expr {[dict get $figures edges_end_us] < 0.01}]
+} -result {1 1}
+
+test startup-edges-late {edges 2 us off to the record's end leave a note and read 2 us at the end} -setup {
+    set file [makeFile {} startup.dat]
+    synth::startup $file 1e-3 0.5e-3 -edgeoff 2e-6 -edgeuntil 1.0
+} -body {
+    set figures [measure_startup $file]
+    list [format %.2f [dict get $figures edges_end_us]] [llength [dict get $figures notes]]
+} -result {2.00 1}
+
+test startup-virtual-grounds {the virtual grounds' dc at the operating point and at the end} -setup {
+    set file [makeFile {} startup.dat]
+    synth::startup $file 1e-3 0.5e-3
+} -body {
+    set figures [measure_startup $file]
+    list [format %.3f [dict get $figures in_op_v]] [format %.3f [dict get $figures in_end_v]]
+} -result {0.800 0.800}
+
+# the references that synth::startup wrote beside each record
+foreach file [glob -nocomplain -directory [temporaryDirectory] *_ref.dat] {
+    file delete $file
+}
 cleanupTests

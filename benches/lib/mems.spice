@@ -37,3 +37,28 @@ csn inn rotorn 2p
 cpp inp vss 1p
 cpn inn vss 1p
 .ends mems
+
+* the same resonator and electrodes, the sense charge following the electrodes' own bias
+* against a grounded rotor: the current into each electrode is dC/dt times its voltage, with
+* dC scaled so that the differential charge is full scale (eta x) with both electrodes at
+* vbias. ncyc > 0 turns the sense on as a raised cosine over ncyc cycles (no dc step from an
+* operating point); ncyc = 0 leaves it on from t = 0 (a power-up on the orbit)
+.subckt memsbias inp inn vss q params: x0=5u eta=8e-8 f0=6k k=3000 vbias=0.8 ncyc=0
+.param w0 = {6.283185307179586*f0}
+.param trise = {max(ncyc, 1)/f0}
+bx n3 0 v = {k*x0}*cos({w0}*time)
+bu u 0 v = {-w0*x0}*sin({w0}*time)
+bon on 0 v = {ncyc} > 0 && time < {trise} ? 0.5*(1 - cos(pi*time/{trise})) : 1
+bdon don 0 v = {ncyc} > 0 && time < {trise} ? {1.5707963267948966/trise}*sin(pi*time/{trise}) : 0
+
+* q (pC) is the differential charge that the electrodes' bias gives, eta x at vbias
+bq q 0 v = {0.5*eta*1e12/(k*vbias)}*v(on)*v(n3)*(v(inp) + v(inn))
+bip 0 inp i = {0.5*eta/vbias}*(v(don)*v(n3)/{k} + v(on)*v(u))*v(inp)
+bin inn 0 i = {0.5*eta/vbias}*(v(don)*v(n3)/{k} + v(on)*v(u))*v(inn)
+
+* sense capacitance to the rotor and pad capacitance, each side
+csp inp vss 2p
+csn inn vss 2p
+cpp inp vss 1p
+cpn inn vss 1p
+.ends memsbias

@@ -95,21 +95,36 @@ proc synth::top {file args} {
     write $file {time v(q) v(tapp) v(tapn) v(sinp) v(sinn) v(clk) i(vsup) i(vcfm)} $rows
 }
 
-# a power-up record: the clock runs 5% slow until tclock, then at 6 kHz, and stops at stop;
-# the charge is at full scale (0.4 pC peak) and the tap's amplitude approaches tapfinal
-# (2q/cf = 0.8 V by default) as 1 - exp(-t/tau); cf is 1 pF, read as by the bench's ramp
+# a start-up record and its reference beside it (FILE and FILE_ref.dat, as benches/startup.sp
+# writes them): the clock runs 5% slow until tclock, then at 6 kHz, and stops at stop; the
+# charge is at full scale (0.4 pC peak) and the tap's amplitude approaches tapfinal as
+# 1 - exp(-t/tau); the sine's zero crossings stand edgeoff before the clock's edges until
+# edgeuntil and on them after; the reference run from the operating point holds a tap of
+# reffinal (tapfinal unless given; 2q/cf = 0.8 V) for 20 cycles; cf is 1 pF, read as by the
+# bench's ramp
 proc synth::startup {file tclock tau args} {
-    array set option {-end 0.025 -step 2e-6 -stop Inf -tapfinal 0.8}
+    array set option {-end 0.025 -step 2e-6 -stop Inf -tapfinal 0.8 -reffinal {} -edgeoff 0.0
+        -edgeuntil 0.0 -noref 0}
     array set option $args
+    if {$option(-reffinal) eq {}} {
+        set option(-reffinal) $option(-tapfinal)
+    }
     set end $option(-end)
     set f0 6000.0
     set w [expr {2 * acos(-1) * $f0}]
+    set pi [expr {acos(-1)}]
     set edges {}
     set t 0.0
     while {$t < $end && $t < $option(-stop)} {
         set period [expr {$t < $tclock ? 1.05 / $f0 : 1 / $f0}]
         lappend edges [list $t 1] [list [expr {$t + $period / 2}] 0]
         set t [expr {$t + $period}]
+    }
+    # the sine's crossings, one a clock edge, each a half sine wave to the next
+    set crossings {}
+    foreach edge $edges {
+        set te [lindex $edge 0]
+        lappend crossings [expr {$te < $option(-edgeuntil) ? $te - $option(-edgeoff) : $te}]
     }
     set times {}
     for {set t 0.0} {$t <= $end + 1e-12} {set t [expr {$t + $option(-step)}]} {
@@ -125,17 +140,40 @@ proc synth::startup {file tclock tau args} {
     set rows {}
     set state 0
     set next 0
+    set half 0
     foreach t $times {
         while {$next < [llength $edges] && [lindex $edges $next 0] <= $t} {
             set state [lindex $edges $next 1]
             incr next
         }
+        while {$half < [llength $crossings] - 1 && [lindex $crossings $half+1] <= $t} {
+            incr half
+        }
+        set sine 0.0
+        if {$half < [llength $crossings] - 1 && [lindex $crossings $half] <= $t} {
+            set a [lindex $crossings $half]
+            set b [lindex $crossings $half+1]
+            set sign [expr {[lindex $edges $half 1] ? 1 : -1}]
+            set sine [expr {$sign * 0.6 * sin($pi * ($t - $a) / ($b - $a))}]
+        }
         set q [expr {0.4 * sin($w * $t)}]
         set tap [expr {$option(-tapfinal) * (1 - exp(-$t / $tau)) * sin($w * $t)}]
         lappend rows [list $t $q [expr {0.8 + $tap / 2}] [expr {0.8 - $tap / 2}] \
-            [expr {$state ? 1.8 : 0.0}] 1e-9]
+            [expr {0.8 + $sine / 2}] [expr {0.8 - $sine / 2}] [expr {$state ? 1.8 : 0.0}] 0.8 0.8 1e-9]
     }
-    write $file {time v(q) v(tapp) v(tapn) v(clk) i(vcfm)} $rows
+    write $file {time v(q) v(tapp) v(tapn) v(sinp) v(sinn) v(clk) v(inp) v(inn) i(vcfm)} $rows
+    if {$option(-noref)} {
+        return
+    }
+    set rows {}
+    set count [expr {int(round(20 / $f0 / $option(-step))) + 1}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $option(-step)}]
+        set q [expr {0.4 * sin($w * $t)}]
+        set tap [expr {$option(-reffinal) * sin($w * $t)}]
+        lappend rows [list $t $q [expr {0.8 + $tap / 2}] [expr {0.8 - $tap / 2}] 1.8 0.8 0.8 1e-9]
+    }
+    write "[file rootname $file]_ref.dat" {time v(q) v(tapp) v(tapn) v(clk) v(inp) v(inn) i(vcfm)} $rows
 }
 
 # a loop gain record as benches/lib/tian.spice writes it: for each mode a gain k with real
