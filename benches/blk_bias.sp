@@ -15,7 +15,9 @@ iref sup iref 1u
 dref iref sup dclamp
 .model dclamp d
 
-xb vdd_b 0 iref vcm ibc ibh ibi ibk nbc nbh nbi nbk bias
+xb vdd_b 0 iref vcm ibc ibh ibi ibk nbc nbh nbi nbk rst bias
+* rst's load in the readout: the csa's two reset gates and its wire
+crst rst 0 12f
 
 * ib loads: a block's pmos diode; ib_cmp held at the low end of its compliance
 vmc vdd_l lc 0
@@ -73,6 +75,8 @@ let vh = vdd/2
 tran 1u 3m 0 2u uic
 let tboost = -1
 meas tran tboost when v(xb.bstn)=$&vh rise=1
+let trst = -1
+meas tran trst when v(rst)=$&vh fall=1
 let nbon = -1
 meas tran nbon avg i(vnk) from=100u to=200u
 let nbmin = -1
@@ -86,15 +90,17 @@ meas tran ioff avg i(vdb) from=2.5m to=3m
 let vcmend = -1
 meas tran vcmend find v(vcm) at=3m
 let boost_ms = tboost * 1e3
+let reset_ms = trst * 1e3
 let boost_ratio = nbon / nboff
 let nb_boost = nbon * 1e9
 let nb_after = nboff * 1e9
 let idd_boost = ion * 1e6
 let idd_after = ioff * 1e6
-if tboost lt 0 or nbon lt 0 or nboff lt 0 or ion lt 0 or ioff lt 0 or vcmend lt 0
+if tboost lt 0 or trst lt 0 or nbon lt 0 or nboff lt 0 or ion lt 0 or ioff lt 0 or vcmend lt 0
   echo "error: a power-up measurement failed"
 else
   echo "boost_ms = $&boost_ms"
+  echo "reset_ms = $&reset_ms"
   echo "nb_boost_na = $&nb_boost"
   echo "nb_after_na = $&nb_after"
   echo "boost_ratio = $&boost_ratio"

@@ -20,7 +20,7 @@ iref sup iref 1u
 dref iref sup dclamp
 .model dclamp d
 
-xb vdd_b 0 iref vcm ibc ibh ibi ibk nbc nbh nbi nbk bias
+xb vdd_b 0 iref vcm ibc ibh ibi ibk nbc nbh nbi nbk rst bias
 * other ib lines sink from the rail, other nb lines source into vss
 vuc vdd_b ibc 0
 vuh vdd_b ibh 0

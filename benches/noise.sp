@@ -18,7 +18,7 @@ cpadn inn 0 1p
 cloadp outp vcm 1p
 cloadn outn vcm 1p
 
-xdut vdd 0 inp inn outp outn outp outn vcm ib nb csa
+xdut vdd 0 inp inn outp outn outp outn vcm ib nb 0 csa
 
 .control
 set noaskquit

@@ -7,13 +7,13 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 1
 vbench vbench 0 {vdd}
 iref vbench iref 1u
-xbias vdd 0 iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp bias
+xbias vdd 0 iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp rst bias
 
 * sense electrodes and pads, rotor at ac ground
 xmems inp inn 0 0 0 q mems x0=5u
 
 * csa with its ota outputs split from the loop nodes
-xdut vdd 0 inp inn oop oon outp outn vcm ib_csa nb_csa csa
+xdut vdd 0 inp inn oop oon outp outn vcm ib_csa nb_csa rst csa
 vtp outp oop dc 0 ac 0
 vtn outn oon dc 0 ac 0
 itp 0 outp dc 0 ac 0

@@ -8,11 +8,11 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 1
 vbench vbench 0 {vdd}
 iref vbench iref 1u
-xbias vdd 0 iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp bias
+xbias vdd 0 iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp rst bias
 
 * the csa ahead of it, on its sense electrodes
 xmems inp inn 0 0 0 q mems x0=5u
-xcsa vdd 0 inp inn qp qn qp qn vcm ib_csa nb_csa csa
+xcsa vdd 0 inp inn qp qn qp qn vcm ib_csa nb_csa rst csa
 
 * hpf stage with its ota outputs split from the loop nodes
 xdut vdd 0 qp qn oop oon outp outn vcm ib_hpf nb_hpf hpf_loop

@@ -8,11 +8,11 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 1
 vbench vbench 0 {vdd}
 iref vbench iref 1u
-xbias vdd 0 iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp bias
+xbias vdd 0 iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp rst bias
 
 * csa and hpf ahead of it
 xmems inp inn 0 0 0 q mems x0=5u
-xcsa vdd 0 inp inn qp qn qp qn vcm ib_csa nb_csa csa
+xcsa vdd 0 inp inn qp qn qp qn vcm ib_csa nb_csa rst csa
 xhpf vdd 0 qp qn tapp tapn vcm ib_hpf nb_hpf hpf
 xtap tapp tapn 0 tapload
 

@@ -1,9 +1,10 @@
 * bias: iref (1 ua) mirrored into a 250 na line for each block and a 2 na line for each
 * block's pseudo-resistors; vcm = 4/9 vdd from nine equal diodes, about 0.8 v; a self-timed
-* boost raises the nanoamp lines about 100 times for about 1 ms after power-up to shorten
-* the settling of the pseudo-resistor nodes
+* boost raises the nanoamp lines about 100 times for 2 to 2.7 ms after power-up (its mos
+* cap) to shorten the settling of the pseudo-resistor nodes; rst resets the csa over the
+* boost's first 0.6 to 0.8 ms, and the boost's rest bleeds what the reset's release leaves
 
-.subckt bias vdd vss iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp
+.subckt bias vdd vss iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp rst
 
 * iref master, 4 x 250 na, low-voltage cascode
 xmc0 iref vcn x0 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -63,7 +64,7 @@ xsk nb_cmp bstn sk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 
 * boost timer, 1 na into a mos cap
 xtc tc vpn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xct vss tc vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xct vss tc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * schmitt inverter
 * long input devices: the input crawls at 1 v/ms
@@ -75,6 +76,12 @@ xsn2 bst tc nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 p
 xsn3 vdd bst nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xin bstn bst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xip bstn bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* csa reset, high from power-up until tc passes about an nmos threshold, a third of the way
+* to the schmitt's, so that the boost runs on for over 1 ms after it: a ratioed inverter, its
+* nmos strong and its pmos weak and long; no static current once tc sits at vdd
+xrn rst tc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp rst tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vcm, 4/9 of vdd: nine equal diodes, each in its own well
 xv9 v8 v8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

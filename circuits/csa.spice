@@ -10,7 +10,7 @@
 * oop and oon are the ota's outputs, apart from outp and outn (feedback, cmfb
 * sense and load) so that a stability bench can open the loop; the level
 * above ties each to its output
-.subckt csa vdd vss inp inn oop oon outp outn vcm ib nb
+.subckt csa vdd vss inp inn oop oon outp outn vcm ib nb rst
 
 * inverting: inp feeds the ota's inn. 16 units of tail where the other
 * stages take 14: at ss, 70 c the pair's gm/id falls with ut and the fold
@@ -28,6 +28,15 @@ xcfn1 inn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcfn2 inn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcfn3 inn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcfn4 inn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* reset across cf for the first 0.6 to 0.8 ms after power-up (rst high): the ota follows its
+* own output common mode, vcm, and the virtual grounds' dc, which the sensor's bias and so its
+* charge follow, starts there rather than hundreds of mv low; the rest of the power-on boost
+* then bleeds through the pseudo-resistors part of the charge that the release leaves on cf.
+* lvt, for about 0.2 v of overdrive at vcm with rst at vdd at ss_cold; off, vgs is about
+* -0.8 v; w l small for the charge dumped at release
+xrstp outp rst inp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrstn outn rst inn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * dc feedback
 xresp outp inp nb vdd vss pres

@@ -17,7 +17,9 @@ C {lab_pin.sym} 80 500 2 0 {name=l9 sig_type=std_logic lab=nb_csa}
 C {lab_pin.sym} 80 520 2 0 {name=l10 sig_type=std_logic lab=nb_hpf}
 C {lab_pin.sym} 80 540 2 0 {name=l11 sig_type=std_logic lab=nb_int}
 C {lab_pin.sym} 80 560 2 0 {name=l12 sig_type=std_logic lab=nb_cmp}
+C {lab_pin.sym} 80 580 2 0 {name=l50 sig_type=std_logic lab=rst}
 C {csa.sym} 0 0 0 0 {name=xcsa}
+C {lab_pin.sym} 80 100 2 0 {name=l49 sig_type=std_logic lab=rst}
 C {lab_pin.sym} -80 20 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 40 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 60 0 0 {name=l15 sig_type=std_logic lab=inp}
@@ -85,4 +87,7 @@ C {lab_pin.sym} 700 -170 0 0 {name=lw10 sig_type=std_logic lab=vss}
 C {capa.sym} 800 -200 0 0 {name=cw6 m=1 value=10f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 800 -230 0 0 {name=lw11 sig_type=std_logic lab=sinn}
 C {lab_pin.sym} 800 -170 0 0 {name=lw12 sig_type=std_logic lab=vss}
+C {capa.sym} 900 -200 0 0 {name=cw7 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 900 -230 0 0 {name=lw13 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 900 -170 0 0 {name=lw14 sig_type=std_logic lab=vss}
 T {estimated wire loads, 10 fF a net between blocks; dropped once the top level is drawn} 300 -280 0 0 0.3 0.3 {}

@@ -662,7 +662,8 @@ proc lay::pres_rest {x a b} {
         [list ${x}dfol nl 0.5 2 1 ${x}t ${x}t ${x}s vss] \
         [list ${x}srca p 1 8 1 ${x}g ${x}pn vdd vdd] \
         [list ${x}srcb p 1 8 1 ${x}h ${x}pn vdd vdd] \
-        [list ${x}pd p 1 8 1 ${x}pn ${x}pn vdd vdd]]
+        [list ${x}pd p 1 8 1 ${x}pn ${x}pn vdd vdd] \
+        [list ${x}snka n 1 8 1 $a nb vss vss]]
 }
 
 # the input pair: 4 units of 10 um x 4 fingers a side (160 um) in the tail's well
@@ -741,9 +742,9 @@ lay::row {
     {pcp pl 0.42 8 1 pcas pcas vdd vdd}
     {nbp pl 0.42 20 1 nbc ib vdd vdd}
 }
-lay::row [lay::pres_rest rn_ outn inn]
+lay::row [concat [lay::pres_rest rn_ outn inn] {{rstn nl 0.42 0.5 1 outn rst inn vss}}]
 lay::row [lay::pres_series rn_ outn inn]
-lay::row [lay::pres_rest rp_ outp inp]
+lay::row [concat [lay::pres_rest rp_ outp inp] {{rstp nl 0.42 0.5 1 outp rst inp vss}}]
 lay::row [lay::pres_series rp_ outp inp]
 lay::row [list [lay::pairrow 0] {cms pl 2 2 1 vss cms ct ct} {cmr pl 2 2 1 cmd vcm ct ct}] $middle
 lay::row [list [lay::pairrow 1]] $middle
@@ -759,7 +760,7 @@ lay::caparray $k [expr {$x + 400}] {{s t} {u v}} [dict create \
 lappend rowtop $::top
 
 lay::wire
-lay::draw {vdd vss inp inn oop oon outp outn vcm ib nb}
+lay::draw {vdd vss inp inn oop oon outp outn vcm ib nb rst}
 select top cell
 puts "csa: [expr {[box width] * 0.005}] um by [expr {[box height] * 0.005}] um"
 save csa

@@ -107,12 +107,23 @@ proc measure_startup {file} {
             ([format %+.1f [expr {100 * $tap_end}]] % over its last five)"
     }
 
-    # the virtual grounds' dc: at the operating point, and over the record's last cycle
-    set in_op [expr {([lindex [wave::column $reference v(inp)] 0] + [lindex [wave::column $reference v(inn)] 0]) / 2}]
+    # the virtual grounds' common mode, the csa's (inp, inn) and the hpf's: at the operating
+    # point, over the record's last cycle, and the power-up's against the run from the
+    # operating point over that run's last cycle, after the reset and the boost
     set t1 [lindex $windows end 1]
-    set t0 [expr {$t1 - $period}]
-    set in_end [expr {([lindex [wave::cycle_stats $time [wave::column $record v(inp)] [list [list $t0 $t1]]] 0 0] \
-        + [lindex [wave::cycle_stats $time [wave::column $record v(inn)] [list [list $t0 $t1]]] 0 0]) / 2}]
+    set last_cycle [list [list [expr {$t1 - $period}] $t1]]
+    set ref_cycle [list [lindex $ref_windows end]]
+    set grounds {}
+    foreach {name p n} {in v(inp) v(inn) hpf v(xdut.xhpf.xloop.vgp) v(xdut.xhpf.xloop.vgn)} {
+        set op [expr {([lindex [wave::column $reference $p] 0] + [lindex [wave::column $reference $n] 0]) / 2}]
+        set end [expr {([lindex [wave::cycle_stats $time [wave::column $record $p] $last_cycle] 0 0] \
+            + [lindex [wave::cycle_stats $time [wave::column $record $n] $last_cycle] 0 0]) / 2}]
+        set here [expr {([lindex [wave::cycle_stats $time [wave::column $record $p] $ref_cycle] 0 0] \
+            + [lindex [wave::cycle_stats $time [wave::column $record $n] $ref_cycle] 0 0]) / 2}]
+        set there [expr {([lindex [wave::cycle_stats $ref_time [wave::column $reference $p] $ref_cycle] 0 0] \
+            + [lindex [wave::cycle_stats $ref_time [wave::column $reference $n] $ref_cycle] 0 0]) / 2}]
+        lappend grounds ${name}_op_v $op ${name}_end_v $end ${name}_gap_mv [expr {1e3 * abs($here - $there)}]
+    }
 
     # the clock's edges against the sine's zero crossings of the same sense: the last edge
     # more than 1 us away marks the time from which they all stand within 1 us
@@ -140,7 +151,7 @@ proc measure_startup {file} {
     set t_run [expr {max($clock_ok, $tap_ok)}]
     return [dict create notes $notes t_run_ms [expr {$t_run * 1e3}] t_clock_ms [expr {$clock_ok * 1e3}] \
         t_tap_ms [expr {$tap_ok * 1e3}] tap_final_v $final tap_err_pct [expr {100 * ($final / $expected - 1)}] \
-        tap_end_pct [expr {100 * $tap_end}] in_op_v $in_op in_end_v $in_end \
+        tap_end_pct [expr {100 * $tap_end}] {*}$grounds \
         t_edges_ms [expr {$edges_ok * 1e3}] edges_end_us [tcl::mathfunc::max {*}$end_offsets]]
 }
 

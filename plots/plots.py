@@ -365,21 +365,40 @@ def rising_edges(time, clk):
     return time[index] + (time[index + 1] - time[index]) * (level - clk[index]) / (clk[index + 1] - clk[index])
 
 
+def cycle_means(time, y, period):
+    # the mean of y over each whole resonator cycle, at the cycle's end
+    ends, means = [], []
+    for k in range(int(time[-1] / period + 1e-9)):
+        inside = (time >= k * period) & (time <= (k + 1) * period)
+        ends.append((k + 1) * period)
+        means.append(np.trapezoid(y[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return np.array(ends), np.array(means)
+
+
 def plot_startup(png, commit, sets):
     period = 1 / F0
-    figure, (tap_axis, clock_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE, constrained_layout=True)
+    figure, (tap_axis, ground_axis, clock_axis) = plt.subplots(
+        3, 1, sharex=True, figsize=(SIZE[0], 6.5), constrained_layout=True)
     refused = []
     colours = {"extracted": "tab:blue", "schematic": "tab:orange"}
     for runs in sets:
         figures, reason = runs.measured("tt", ("t_run_ms",))
         record = read_wrdata(runs.point("tt") / "startup.dat")
+        reference = read_wrdata(runs.point("tt") / "startup_ref.dat")
         time = record["time"]
         if time[-1] < 0.025 * (1 - 1e-9):
             runs.fail(f"the record ends at {time[-1] * 1e3:.2f} ms, before 25 ms")
-        tap = record["v(tapp)"] - record["v(tapn)"]
-        ends, amplitudes = envelope(time, tap, period)
         style = dict(color=colours[runs.view], linestyle=VIEW_STYLES[runs.view], linewidth=1.3)
-        tap_axis.plot(ends * 1e3, amplitudes, label=f"{runs.view} CSA", **style)
+        # the tap's cycle amplitude against the final of the run from the operating point
+        ends, amplitudes = envelope(time, record["v(tapp)"] - record["v(tapn)"], period)
+        _, final = envelope(reference["time"], reference["v(tapp)"] - reference["v(tapn)"], period)
+        final = final[-5:].mean()
+        tap_axis.plot(ends * 1e3, 100 * (amplitudes / final - 1), label=f"{runs.view} CSA", **style)
+        # the virtual grounds' common mode against the operating point's
+        ends, grounds = cycle_means(time, (record["v(inp)"] + record["v(inn)"]) / 2, period)
+        ground_axis.plot(ends * 1e3, grounds, **style)
+        ground_axis.axhline((reference["v(inp)"][0] + reference["v(inn)"][0]) / 2,
+                            color=colours[runs.view], linestyle=":", linewidth=1)
         edges = rising_edges(time, record["v(clk)"])
         if len(edges) < 2:
             runs.fail("fewer than two rising clock edges")
@@ -387,21 +406,24 @@ def plot_startup(png, commit, sets):
         if figures is None:
             refused.append(f"{runs.view}: {reason}")
         else:
-            for axis in (tap_axis, clock_axis):
+            for axis in (tap_axis, ground_axis, clock_axis):
                 axis.axvline(figures["t_run_ms"], color=colours[runs.view], linestyle=":", linewidth=1)
-            tap_axis.text(figures["t_run_ms"] * 1.05, 0.1 + 0.12 * list(colours).index(runs.view),
+            tap_axis.text(figures["t_run_ms"] * 1.05, -60 + 15 * list(colours).index(runs.view),
                           f"running at {figures['t_run_ms']:.2f} ms", color=colours[runs.view], fontsize=8)
+    tap_axis.axhspan(-5, 5, color="0.93", zorder=0)
+    tap_axis.set_ylim(-100, 20)
+    tap_axis.set_ylabel("tap amplitude\nagainst final (%)")
+    ground_axis.set_ylabel("virtual grounds'\ndc (V)")
     target = 1e6 * period
     clock_axis.axhspan(0.99 * target, 1.01 * target, color="0.93", zorder=0)
     clock_axis.set_ylim(0.95 * target, 1.05 * target)
     clock_axis.set_ylabel("clock period (us)")
     clock_axis.set_xlabel("time from power-up (ms)")
-    tap_axis.set_ylabel("tap amplitude, differential (V)")
-    tap_axis.set_ylim(0, None)
-    tap_axis.set_title("Start-up from 0 V at tt: the tap's cycle amplitude and the clock's period", fontsize=10)
+    tap_axis.set_title("Start-up from 0 V at tt: the tap's cycle amplitude, the virtual grounds and the clock's period",
+                       fontsize=10)
     tap_axis.legend(fontsize=8, loc="lower right")
     # a log time axis: the start takes the first ms or two, the record runs to 25 ms
-    for axis in (tap_axis, clock_axis):
+    for axis in (tap_axis, ground_axis, clock_axis):
         axis.set_xscale("log")
         axis.set_xlim(0.1, 25)
         axis.set_xticks([0.1, 0.2, 0.5, 1, 2, 5, 10, 20])
@@ -409,12 +431,14 @@ def plot_startup(png, commit, sets):
         axis.minorticks_off()
         axis.grid(True, color="0.88")
     note = f"; refused: {len(refused)} (doc/plots.md)" if refused else ""
-    footer(figure, commit, f"benches/startup.sp at tt, extracted and schematic CSA; shaded: 1 % of the period, "
-           f"periods 5 % off cut{note}")
+    footer(figure, commit, f"benches/startup.sp at tt, extracted and schematic CSA; the final tap and the dotted "
+           f"dc from the run from the operating point; shaded: 5 % of the tap, 1 % of the period, periods 5 % off "
+           f"cut{note}")
     line = run_line("startup", ["tt"], sets, f"{len(sets)} runs of 25 ms")
     if refused:
         line += "; refused by meas/startup.tcl (the curves are drawn, the time is not): " + "; ".join(refused)
-    save(figure, png, commit, line, sum(r.cpu_s for r in sets), "Start-up from 0 V: tap envelope and clock")
+    save(figure, png, commit, line, sum(r.cpu_s for r in sets),
+         "Start-up from 0 V: tap against its final, virtual grounds and clock")
 
 
 HD3_SOURCES = ("model", "schematic", "extracted")

@@ -92,13 +92,15 @@ test startup-edges-late {edges 2 us off to the record's end leave a note and rea
     list [format %.2f [dict get $figures edges_end_us]] [llength [dict get $figures notes]]
 } -result {2.00 1}
 
-test startup-virtual-grounds {the virtual grounds' dc at the operating point and at the end} -setup {
+test startup-virtual-grounds {the virtual grounds' dc at the operating point and at the end, and their gaps} -setup {
     set file [makeFile {} startup.dat]
-    synth::startup $file 1e-3 0.5e-3
+    synth::startup $file 1e-3 0.5e-3 -ingap 0.012 -hpfgap -0.004
 } -body {
     set figures [measure_startup $file]
-    list [format %.3f [dict get $figures in_op_v]] [format %.3f [dict get $figures in_end_v]]
-} -result {0.800 0.800}
+    lmap name {in_op_v in_end_v in_gap_mv hpf_op_v hpf_end_v hpf_gap_mv} {
+        format %.3f [dict get $figures $name]
+    }
+} -result {0.800 0.812 12.000 0.800 0.796 4.000}
 
 # the references that synth::startup wrote beside each record
 foreach file [glob -nocomplain -directory [temporaryDirectory] *_ref.dat] {

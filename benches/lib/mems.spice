@@ -39,10 +39,12 @@ cpn inn vss 1p
 .ends mems
 
 * the same resonator and electrodes, the sense charge following the electrodes' own bias
-* against a grounded rotor: the current into each electrode is dC/dt times its voltage, with
-* dC scaled so that the differential charge is full scale (eta x) with both electrodes at
-* vbias. ncyc > 0 turns the sense on as a raised cosine over ncyc cycles (no dc step from an
-* operating point); ncyc = 0 leaves it on from t = 0 (a power-up on the orbit)
+* against a grounded rotor: each electrode's capacitance moves by dC, scaled so that the
+* differential charge is full scale (eta x) with both electrodes at vbias, and the current into
+* it is d(dC v)/dt. Its dC dv/dt part is small, but without it the virtual grounds' ripple
+* times ddC/dt leaves a dc of a few pA that walks their common mode by about 0.7 mV/ms. ncyc > 0 turns the sense on
+* as a raised cosine over ncyc cycles (no dc step from an operating point); ncyc = 0 leaves it
+* on from t = 0 (a power-up on the orbit)
 .subckt memsbias inp inn vss q params: x0=5u eta=8e-8 f0=6k k=3000 vbias=0.8 ncyc=0
 .param w0 = {6.283185307179586*f0}
 .param trise = {max(ncyc, 1)/f0}
@@ -51,10 +53,19 @@ bu u 0 v = {-w0*x0}*sin({w0}*time)
 bon on 0 v = {ncyc} > 0 && time < {trise} ? 0.5*(1 - cos(pi*time/{trise})) : 1
 bdon don 0 v = {ncyc} > 0 && time < {trise} ? {1.5707963267948966/trise}*sin(pi*time/{trise}) : 0
 
-* q (pC) is the differential charge that the electrodes' bias gives, eta x at vbias
+* each electrode's dv/dt, as the current of a 1 pF copy of its voltage
+ecp cp 0 inp 0 1
+ccp cp cpm 1p
+vcp cpm 0 0
+ecn cn 0 inn 0 1
+ccn cn cnm 1p
+vcn cnm 0 0
+
+* q (pC) is the differential charge that the electrodes' bias gives, eta x at vbias; the
+* current into each electrode is d(dC v)/dt = v ddC/dt + dC dv/dt
 bq q 0 v = {0.5*eta*1e12/(k*vbias)}*v(on)*v(n3)*(v(inp) + v(inn))
-bip 0 inp i = {0.5*eta/vbias}*(v(don)*v(n3)/{k} + v(on)*v(u))*v(inp)
-bin inn 0 i = {0.5*eta/vbias}*(v(don)*v(n3)/{k} + v(on)*v(u))*v(inn)
+bip 0 inp i = {0.5*eta/vbias}*((v(don)*v(n3)/{k} + v(on)*v(u))*v(inp) + v(on)*v(n3)/{k}*i(vcp)*1e12)
+bin inn 0 i = {0.5*eta/vbias}*((v(don)*v(n3)/{k} + v(on)*v(u))*v(inn) + v(on)*v(n3)/{k}*i(vcn)*1e12)
 
 * sense capacitance to the rotor and pad capacitance, each side
 csp inp vss 2p

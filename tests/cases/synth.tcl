@@ -99,12 +99,13 @@ proc synth::top {file args} {
 # writes them): the clock runs 5% slow until tclock, then at 6 kHz, and stops at stop; the
 # charge is at full scale (0.4 pC peak) and the tap's amplitude approaches tapfinal as
 # 1 - exp(-t/tau); the sine's zero crossings stand edgeoff before the clock's edges until
-# edgeuntil and on them after; the reference run from the operating point holds a tap of
+# edgeuntil and on them after; the virtual grounds sit at 0.8 V, the power-up's csa and hpf
+# ones ingap and hpfgap above; the reference run from the operating point holds a tap of
 # reffinal (tapfinal unless given; 2q/cf = 0.8 V) for 20 cycles; cf is 1 pF, read as by the
 # bench's ramp
 proc synth::startup {file tclock tau args} {
     array set option {-end 0.025 -step 2e-6 -stop Inf -tapfinal 0.8 -reffinal {} -edgeoff 0.0
-        -edgeuntil 0.0 -noref 0}
+        -edgeuntil 0.0 -noref 0 -ingap 0.0 -hpfgap 0.0}
     array set option $args
     if {$option(-reffinal) eq {}} {
         set option(-reffinal) $option(-tapfinal)
@@ -158,10 +159,13 @@ proc synth::startup {file tclock tau args} {
         }
         set q [expr {0.4 * sin($w * $t)}]
         set tap [expr {$option(-tapfinal) * (1 - exp(-$t / $tau)) * sin($w * $t)}]
+        set in [expr {0.8 + $option(-ingap)}]
+        set hpf [expr {0.8 + $option(-hpfgap)}]
         lappend rows [list $t $q [expr {0.8 + $tap / 2}] [expr {0.8 - $tap / 2}] \
-            [expr {0.8 + $sine / 2}] [expr {0.8 - $sine / 2}] [expr {$state ? 1.8 : 0.0}] 0.8 0.8 1e-9]
+            [expr {0.8 + $sine / 2}] [expr {0.8 - $sine / 2}] [expr {$state ? 1.8 : 0.0}] $in $in $hpf $hpf 1e-9]
     }
-    write $file {time v(q) v(tapp) v(tapn) v(sinp) v(sinn) v(clk) v(inp) v(inn) i(vcfm)} $rows
+    write $file {time v(q) v(tapp) v(tapn) v(sinp) v(sinn) v(clk) v(inp) v(inn) v(xdut.xhpf.xloop.vgp)
+        v(xdut.xhpf.xloop.vgn) i(vcfm)} $rows
     if {$option(-noref)} {
         return
     }
@@ -171,9 +175,10 @@ proc synth::startup {file tclock tau args} {
         set t [expr {$i * $option(-step)}]
         set q [expr {0.4 * sin($w * $t)}]
         set tap [expr {$option(-reffinal) * sin($w * $t)}]
-        lappend rows [list $t $q [expr {0.8 + $tap / 2}] [expr {0.8 - $tap / 2}] 1.8 0.8 0.8 1e-9]
+        lappend rows [list $t $q [expr {0.8 + $tap / 2}] [expr {0.8 - $tap / 2}] 1.8 0.8 0.8 0.8 0.8 1e-9]
     }
-    write "[file rootname $file]_ref.dat" {time v(q) v(tapp) v(tapn) v(clk) v(inp) v(inn) i(vcfm)} $rows
+    write "[file rootname $file]_ref.dat" {time v(q) v(tapp) v(tapn) v(clk) v(inp) v(inn) v(xdut.xhpf.xloop.vgp)
+        v(xdut.xhpf.xloop.vgn) i(vcfm)} $rows
 }
 
 # a loop gain record as benches/lib/tian.spice writes it: for each mode a gain k with real

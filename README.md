@@ -32,10 +32,10 @@ its two-half sense still rectifies part of the swing (doc/failures.md).
 
 | block | file | ports |
 |---|---|---|
-| bias | circuits/bias.spice | vdd vss iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp |
+| bias | circuits/bias.spice | vdd vss iref vcm ib_csa ib_hpf ib_int ib_cmp nb_csa nb_hpf nb_int nb_cmp rst |
 | ota (in csa, hpf, integ) | circuits/ota.spice | vdd vss inp inn outp outn senp senn vcm ib |
 | pres (in csa, hpf) | circuits/pres.spice | a b nb vdd vss |
-| csa | circuits/csa.spice | vdd vss inp inn oop oon outp outn vcm ib nb |
+| csa | circuits/csa.spice | vdd vss inp inn oop oon outp outn vcm ib nb rst |
 | hpf | circuits/hpf.spice | vdd vss inp inn outp outn vcm ib nb |
 | integ | circuits/integ.spice | vdd vss inp inn outp outn vcm ib nb |
 | comp | circuits/comp.spice | vdd vss inp inn clk ib nb |
@@ -46,6 +46,8 @@ them to its outputs, so that a stability bench can open the common-mode loop as 
 differential one. The csa brings its ota's outputs (oop, oon) out apart from outp and outn,
 which carry its feedback, common-mode sense and load; the readout ties each pair, and the
 stability bench opens the loop between them, on the drawn cell as well as the schematic.
+The bias's rst, high for the first few hundred microseconds after power-up, resets the csa
+across its feedback capacitors; benches that hold the csa alone tie rst to vss.
 
 ## Results
 

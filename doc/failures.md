@@ -522,3 +522,44 @@ and its pseudo-resistor's nonlinearity takes over. Not fixed: a fifth-order term
 a second full-scale transient at each corner in CI (about 4 minutes of CPU each), and the
 150 % point would still need the gate's compliance in the model; the model's HD3 is good at
 full scale alone (signoff/pending: hd3_model).
+
+## The virtual grounds at power-up
+
+**The sense charge followed a bias that the virtual grounds did not have (start-up bench, on
+commit c488c51).** Once the bench's sensor delivers dC times each electrode's voltage against
+a grounded rotor, the start-up row failed at the three corners: at the end of the 25 ms record
+the tap was 26.9 % (tt), 12.1 % (ss_cold) and 41.8 % (ff_hot) under its final, with the CSA's
+inputs at 0.589, 0.618 and 0.523 V against 0.804, 0.702 and 0.894 V at the operating point.
+Cause: the only dc path into inp and inn was the CSA's pseudo-resistor; the boost's 1 ms
+brought them only part of the way, and the rest takes its R times the inputs' 4 pF, tenths of
+a second. The old sensor injected a charge that did not depend on the electrodes' voltage and
+turned its own detection bias on over ten cycles, and the bench saved neither input.
+
+**First attempt: a reset across Cf for the whole boost (scratch prototype, reviewed in
+doc/design_review.rst).** The inputs ended the record above their operating point instead:
+0.959, 0.802 and 1.248 V at 20 ms, the tap 19.1, 14.5 and 38.0 % high. Two causes. Each
+pseudo-resistor's replica pushed its nanoamp current into its driven end, the OTA's output;
+boosted (240 nA at tt) it was more than the CMFB could take, and the CSA's output common mode
+rose by 135 to 450 mV, to which the reset set the inputs. And the release left the sense
+charge of that instant, q(t_r)/Cf, on Cf as a differential dc of up to 0.52 V, which only the
+unboosted pseudo-resistor (tens of ms) removes: at ff_hot the tap's dc reached both rails and
+the clock's edges stood 8 us from the sine's crossings at 25 ms.
+
+**Second attempt: the CSA's line not boosted, the reset for the whole boost (scratch run).**
+The inputs held their level (0.712 V at ss_cold, 0.899 V at ff_hot from 1.5 to 6 ms, schematic
+CSA), and the start-up row was met (2.39, 2.92 and 10.9 ms), but with no bleed after the
+release the clock's edges still stood 2.4 us from the sine's crossings at 25 ms at tt and
+ff_hot.
+
+**Fix.** The pseudo-resistor returns its replica's current from its driven end through a 1:1
+sink from the nanoamp line, so a boosted line no longer moves its stage's output common mode
+(its shift under the boost fell to +1.0 mV at tt, and 4 to 5 mV rms over 20 mismatch seeds in
+the second review's operating-point runs). The reset ends when the boost timer's capacitor
+passes about an nMOS threshold, 0.31 to 0.35 ms after power-up (blk_bias), while the boost
+runs on to 1.04 to 1.34 ms and bleeds part of q(t_r)/Cf through the boosted pseudo-resistors.
+
+**The bench's sensor first lacked the dC dv/dt term.** With the current into each electrode
+written as v ddC/dt alone, the virtual grounds' ripple times ddC/dt made a dc of 2 to 3 pA,
+and from the operating point their common mode rose by about 0.7 mV/ms at every corner (15 to
+17 mV over 25 ms in a scratch copy of the bench's reference run), which the tap followed
+(+1.6 % over the record). The bench now writes the current as d(dC v)/dt.
