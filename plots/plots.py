@@ -431,9 +431,8 @@ def plot_startup(png, commit, sets):
         axis.minorticks_off()
         axis.grid(True, color="0.88")
     note = f"; refused: {len(refused)} (doc/plots.md)" if refused else ""
-    footer(figure, commit, f"benches/startup.sp at tt, extracted and schematic CSA; the final tap and the dotted "
-           f"dc from the run from the operating point; shaded: 5 % of the tap, 1 % of the period, periods 5 % off "
-           f"cut{note}")
+    footer(figure, commit, f"benches/startup.sp at tt, extracted and schematic CSA; final tap and dotted dc: "
+           f"run from the operating point; shaded: 5 %, 1 %{note}")
     line = run_line("startup", ["tt"], sets, f"{len(sets)} runs of 25 ms")
     if refused:
         line += "; refused by meas/startup.tcl (the curves are drawn, the time is not): " + "; ".join(refused)
