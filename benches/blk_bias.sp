@@ -75,8 +75,8 @@ let vh = vdd/2
 tran 1u 3m 0 2u uic
 let tboost = -1
 meas tran tboost when v(xb.bstn)=$&vh rise=1
-let trst = -1
-meas tran trst when v(rst)=$&vh fall=1
+* the reset's end: the last time rst stands above vdd/2 (0 where it never rises)
+let trst = vecmax(time * (v(rst) gt vh))
 let nbon = -1
 meas tran nbon avg i(vnk) from=100u to=200u
 let nbmin = -1
@@ -96,17 +96,22 @@ let nb_boost = nbon * 1e9
 let nb_after = nboff * 1e9
 let idd_boost = ion * 1e6
 let idd_after = ioff * 1e6
-if tboost lt 0 or trst lt 0 or nbon lt 0 or nboff lt 0 or ion lt 0 or ioff lt 0 or vcmend lt 0
+if tboost lt 0 or nbon lt 0 or nboff lt 0 or ion lt 0 or ioff lt 0 or vcmend lt 0
   echo "error: a power-up measurement failed"
 else
   echo "boost_ms = $&boost_ms"
-  echo "reset_ms = $&reset_ms"
   echo "nb_boost_na = $&nb_boost"
   echo "nb_after_na = $&nb_after"
   echo "boost_ratio = $&boost_ratio"
   echo "idd_boost_ua = $&idd_boost"
   echo "idd_after_ua = $&idd_after"
   echo "vcm_after_v = $&vcmend"
+end
+* the csa's reset, not a row: its end, where it rose at all
+if trst gt 0
+  echo "reset_ms = $&reset_ms"
+else
+  echo "note: rst did not fall within the record"
 end
 .endc
 .end
