@@ -315,3 +315,25 @@ degrees of lead at 6 kHz booked against the chain's lag with a lag trim at R's m
 place of the capacitor across R. The resizing was not put to a new review; the rows that
 judge it are servo_dm and servo_cm (pm_servo), phase and function at every point (with the
 drift check), the amplitude-step bench, startup, and the mismatch rows.
+
+Review of the CSA's power-up reset
+==================================
+
+The reset for R44 was reviewed twice by simulation of its prototypes, before it was built;
+doc/failures.md has the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R44a
+     - Boosted replica current raised the CSA's output common mode 135 to 450 mV; a late
+       release left q/Cf on Cf; 1 ms ramps end the reset early.
+     - high
+     - Replica sink; reset ends inside longer boost; ramp open.
+     - startup, vg_csa_gap

@@ -535,8 +535,8 @@ brought them only part of the way, and the rest takes its R times the inputs' 4 
 a second. The old sensor injected a charge that did not depend on the electrodes' voltage and
 turned its own detection bias on over ten cycles, and the bench saved neither input.
 
-**First attempt: a reset across Cf for the whole boost (scratch prototype, reviewed in
-doc/design_review.rst).** The inputs ended the record above their operating point instead:
+**First attempt: a reset across Cf for the whole boost (the first review's runs of its
+prototype, doc/design_review.rst).** The inputs ended the record above their operating point instead:
 0.959, 0.802 and 1.248 V at 20 ms, the tap 19.1, 14.5 and 38.0 % high. Two causes. Each
 pseudo-resistor's replica pushed its nanoamp current into its driven end, the OTA's output;
 boosted (240 nA at tt) it was more than the CMFB could take, and the CSA's output common mode
@@ -551,15 +551,54 @@ CSA), and the start-up row was met (2.39, 2.92 and 10.9 ms), but with no bleed a
 release the clock's edges still stood 2.4 us from the sine's crossings at 25 ms at tt and
 ff_hot.
 
-**Fix.** The pseudo-resistor returns its replica's current from its driven end through a 1:1
-sink from the nanoamp line, so a boosted line no longer moves its stage's output common mode
-(its shift under the boost fell to +1.0 mV at tt, and 4 to 5 mV rms over 20 mismatch seeds in
-the second review's operating-point runs). The reset ends when the boost timer's capacitor
-passes about an nMOS threshold, 0.31 to 0.35 ms after power-up (blk_bias), while the boost
-runs on to 1.04 to 1.34 ms and bleeds part of q(t_r)/Cf through the boosted pseudo-resistors.
+**Third attempt: the reset ending at 0.3 ms inside the 1 ms boost (the second review's
+prototype, and signoff sim startup on the tree before commit 39201fc).** The
+pseudo-resistor returns its replica's current from its driven end through a 1:1 sink from the
+nanoamp line, so a boosted line no longer moves its stage's output common mode (+1.0 mV at tt, 4 to 5 mV rms over 20 mismatch seeds in the second review's
+operating-point runs). The reset ended when the boost timer's capacitor passed about an nMOS
+threshold, 0.31 to 0.35 ms after power-up, and the boost ran on to 1.04 to 1.34 ms. The
+start-up row was met (1.76, 1.58 and 1.75 ms with the sensor below), but the boosted
+pseudo-resistor, whose large-signal decay runs with about 2.3 ms, removed only a third of the
+charge left on Cf (0.38 V at a release on a charge peak at tt), and at ss_cold the clock's
+edges still stood 1.7 us from the sine's crossings at 25 ms; with the supply ramped in 100 us
+the reset ended before the CSA's outputs had settled, and the inputs stood 14.2 mV from a run
+from the operating point.
+
+**Fix.** The same sink and reset, with the timer's capacitor doubled (W/L 20/20): the reset
+ends at 0.65 to 0.79 ms and the boost at 2.05 to 2.69 ms (blk_bias at tt, ss_cold, ff_hot),
+so the bleed runs 1.4 to 1.9 ms. Start-up bench on commit 39201fc (signoff sim, CSA
+extracted): the row at 5.76 (tt), 2.42 (ss_cold) and 4.09 ms (ff_hot); the tap 0.58, 0.55 and
+2.79 % above its final at 25 ms; the inputs 2.0, 2.1 and 23.7 mV from the run from the
+operating point; with a 100 us ramp at ss_cold 3.42 ms and 2.3 mV.
+
+**Still open after the fix.** At ff_hot the inputs stand 23.7 mV above the run from the
+operating point (R44's 10 mV row, signoff/pending: vg_csa_gap). At ff, 70 C the inputs'
+operating point sits about 20 mV below the CSA's outputs' common mode, held there by the
+input node's leakage (its junctions and the pseudo-resistor's inner nodes) through tens of
+gigaohms; the reset can only copy the outputs' dc, and the difference then relaxes with R times
+the inputs' 4 pF, about 0.4 s. At ss_cold the clock's edges still stand 1.05 us from the sine's
+crossings at 25 ms: the sine's dc rings through +-20 mV as the servo takes up the tap's
+decaying dc. The HPF's virtual grounds are not precharged (signoff/pending: vg_hpf). On a
+1 ms supply ramp the row holds (3.43, 2.92 and 4.42 ms) and the inputs stand 2.8 (tt), 13.0
+(ss_cold) and 23.8 mV (ff_hot) from the run from the operating point, and at ss_cold the
+clock's edges stay far from the sine's crossings to the record's end (signoff sim startup
+--at tramp=1m on commit 39201fc); on the second review's prototype, with half the timer's
+capacitor, that ramp ended the reset before vdd was up and the row failed at tt (the tap
+20.4 % low at 25 ms). On that prototype a dip of the supply to 0 V for 100 us did not fire the
+reset again: the timer's capacitor stayed at 0.45 to 0.52 V through the dip, held by its
+source's junction; the dip was not run on the built design.
 
 **The bench's sensor first lacked the dC dv/dt term.** With the current into each electrode
 written as v ddC/dt alone, the virtual grounds' ripple times ddC/dt made a dc of 2 to 3 pA,
 and from the operating point their common mode rose by about 0.7 mV/ms at every corner (15 to
 17 mV over 25 ms in a scratch copy of the bench's reference run), which the tap followed
 (+1.6 % over the record). The bench now writes the current as d(dC v)/dt.
+
+**The mismatch rows on the new draw (signoff run on commit 0561e62).** The added devices shift
+the simulator's mismatch draws, so the 20 seeds are a new draw: the top measurement still
+refuses 17 of them (the sine's cycle mean moves by 3.46 to 21.42 mV), reads seeds 4, 17 and
+20, and the sine's dc over the records' last cycle runs from -35.6 to +30.7 mV (rms 16.5 mV,
+against 12.7 mV on the draw of commit 4e20d58). Seeds 4 and 17 give no good cycle: their sines'
+means, -9.0 and -12.3 mV, exceed 1 % of the amplitude. As on earlier draws, two draws of one
+tree have differed by half in their largest dc, so this is not read as a worse circuit; the
+rows stay pending (signoff/pending).
