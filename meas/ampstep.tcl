@@ -9,10 +9,7 @@ proc measure_ampstep {file {cycles 25}} {
     set record [wave::read $file]
     set time [wave::column $record time]
     set q [wave::column $record v(q)]
-    set sine {}
-    foreach p [wave::column $record v(sinp)] n [wave::column $record v(sinn)] {
-        lappend sine [expr {$p - $n}]
-    }
+    set sine [wave::differential $record v(sinp) v(sinn)]
 
     # cycles from the sine's first rising crossing after cycle 14
     set sine_rise [wave::crossings $time $sine 0 rising]

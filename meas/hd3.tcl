@@ -11,10 +11,7 @@ proc measure_hd3 {file {target 0.8}} {
         set target [expr {$target * [lindex [dict get $record share] 0]}]
     }
     set time [wave::column $record time]
-    set tap {}
-    foreach p [wave::column $record v(tapp)] n [wave::column $record v(tapn)] {
-        lappend tap [expr {$p - $n}]
-    }
+    set tap [wave::differential $record v(tapp) v(tapn)]
     set t0 [expr {15 / $f0}]
     set t1 [expr {31 / $f0}]
     wave::covers $record $t1

@@ -8,14 +8,8 @@ proc measure_settle {file {step 10e-3}} {
     set period [expr {1 / $f0}]
     set record [wave::read $file]
     set time [wave::column $record time]
-    set tap {}
-    foreach p [wave::column $record v(tapp)] n [wave::column $record v(tapn)] {
-        lappend tap [expr {$p - $n}]
-    }
-    set sine {}
-    foreach p [wave::column $record v(sinp)] n [wave::column $record v(sinn)] {
-        lappend sine [expr {$p - $n}]
-    }
+    set tap [wave::differential $record v(tapp) v(tapn)]
+    set sine [wave::differential $record v(sinp) v(sinn)]
     set rows {}
     for {set t $step} {$t <= [lindex $time end] + 1e-12} {set t [expr {$t + $step}]} {
         # the whole cycle that ends at t

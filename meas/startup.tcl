@@ -18,14 +18,6 @@ proc cycle_amplitudes {time y period} {
     return [list $windows $amplitudes]
 }
 
-proc differential {record p n} {
-    set result {}
-    foreach a [wave::column $record $p] b [wave::column $record $n] {
-        lappend result [expr {$a - $b}]
-    }
-    return $result
-}
-
 proc mean_of {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
@@ -51,7 +43,7 @@ proc measure_startup {file} {
     set reference [wave::read "[file rootname $file]_ref.dat"]
     wave::covers $reference [expr {20 * $period - 1e-6}]
     set clk [wave::column $record v(clk)]
-    set tap [differential $record v(tapp) v(tapn)]
+    set tap [wave::differential $record v(tapp) v(tapn)]
     set notes {}
 
     # clock: the last period off by more than 1% marks the start of good running
@@ -76,7 +68,7 @@ proc measure_startup {file} {
     # the final tap: the last five cycles of the run from the operating point, which must be
     # steady and within 10% of 2q/cf at this corner
     set ref_time [wave::column $reference time]
-    lassign [cycle_amplitudes $ref_time [differential $reference v(tapp) v(tapn)] $period] \
+    lassign [cycle_amplitudes $ref_time [wave::differential $reference v(tapp) v(tapn)] $period] \
         ref_windows ref_amplitudes
     set last [lrange $ref_amplitudes end-4 end]
     set final [mean_of $last]
@@ -115,19 +107,18 @@ proc measure_startup {file} {
     set ref_cycle [list [lindex $ref_windows end]]
     set grounds {}
     foreach {name p n} {in v(inp) v(inn) hpf v(xdut.xhpf.xloop.vgp) v(xdut.xhpf.xloop.vgn)} {
-        set op [expr {([lindex [wave::column $reference $p] 0] + [lindex [wave::column $reference $n] 0]) / 2}]
-        set end [expr {([lindex [wave::cycle_stats $time [wave::column $record $p] $last_cycle] 0 0] \
-            + [lindex [wave::cycle_stats $time [wave::column $record $n] $last_cycle] 0 0]) / 2}]
-        set here [expr {([lindex [wave::cycle_stats $time [wave::column $record $p] $ref_cycle] 0 0] \
-            + [lindex [wave::cycle_stats $time [wave::column $record $n] $ref_cycle] 0 0]) / 2}]
-        set there [expr {([lindex [wave::cycle_stats $ref_time [wave::column $reference $p] $ref_cycle] 0 0] \
-            + [lindex [wave::cycle_stats $ref_time [wave::column $reference $n] $ref_cycle] 0 0]) / 2}]
-        lappend grounds ${name}_op_v $op ${name}_end_v $end ${name}_gap_mv [expr {1e3 * abs($here - $there)}]
+        set cm [wave::common_mode $record $p $n]
+        set ref_cm [wave::common_mode $reference $p $n]
+        set end [lindex [wave::cycle_stats $time $cm $last_cycle] 0 0]
+        set here [lindex [wave::cycle_stats $time $cm $ref_cycle] 0 0]
+        set there [lindex [wave::cycle_stats $ref_time $ref_cm $ref_cycle] 0 0]
+        lappend grounds ${name}_op_v [lindex $ref_cm 0] ${name}_end_v $end \
+            ${name}_gap_mv [expr {1e3 * abs($here - $there)}]
     }
 
     # the clock's edges against the sine's zero crossings of the same sense: the last edge
     # more than 1 us away marks the time from which they all stand within 1 us
-    set sine [differential $record v(sinp) v(sinn)]
+    set sine [wave::differential $record v(sinp) v(sinn)]
     set clk_fall [wave::crossings $time $clk $level falling]
     set sine_rise [wave::crossings $time $sine 0 rising]
     set sine_fall [wave::crossings $time $sine 0 falling]

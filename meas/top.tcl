@@ -24,20 +24,12 @@ proc measure_top {file} {
 
     set record [wave::read $file]
     set time [wave::column $record time]
-    foreach {key name} {q v(q) tapp v(tapp) tapn v(tapn) sinp v(sinp) sinn v(sinn) clk v(clk)
-            supply i(vsup) cf i(vcfm)} {
+    foreach {key name} {q v(q) clk v(clk) supply i(vsup) cf i(vcfm)} {
         set column($key) [wave::column $record $name]
     }
-    set tap {}
-    set tapcm {}
-    foreach p $column(tapp) n $column(tapn) {
-        lappend tap [expr {$p - $n}]
-        lappend tapcm [expr {($p + $n) / 2}]
-    }
-    set sine {}
-    foreach p $column(sinp) n $column(sinn) {
-        lappend sine [expr {$p - $n}]
-    }
+    set tap [wave::differential $record v(tapp) v(tapn)]
+    set tapcm [wave::common_mode $record v(tapp) v(tapn)]
+    set sine [wave::differential $record v(sinp) v(sinn)]
     set clk $column(clk)
     set vdd_half [expr {([tcl::mathfunc::max {*}$clk] + [tcl::mathfunc::min {*}$clk]) / 2}]
 

@@ -66,6 +66,24 @@ proc wave::column {record name} {
     return [dict get $record $key]
 }
 
+# the difference and the mean of two vectors of a record, point by point: a differential
+# signal and its common mode
+proc wave::differential {record p n} {
+    set result {}
+    foreach a [column $record $p] b [column $record $n] {
+        lappend result [expr {$a - $b}]
+    }
+    return $result
+}
+
+proc wave::common_mode {record p n} {
+    set result {}
+    foreach a [column $record $p] b [column $record $n] {
+        lappend result [expr {($a + $b) / 2}]
+    }
+    return $result
+}
+
 # the record must reach the end of the measured window
 proc wave::covers {record tend} {
     set time [column $record time]

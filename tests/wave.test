@@ -73,4 +73,14 @@ test crossings-off-grid {a crossing between samples is interpolated, not snapped
     format %.3f [expr {$t * 1e6}]
 } -result {2.370}
 
+test differential-common-mode {a pair's difference and mean, point by point} -body {
+    set record [dict create time {0 1 2} v(p) {1.0 0.9 0.4} v(n) {0.6 0.7 1.2}]
+    list [lmap v [wave::differential $record V(P) v(n)] {format %.2f $v}] \
+        [lmap v [wave::common_mode $record v(p) v(n)] {format %.2f $v}]
+} -result {{0.40 0.20 -0.80} {0.80 0.80 0.80}}
+
+test differential-missing {a pair with a missing vector fails} -body {
+    wave::differential [dict create time {0 1} v(p) {1 2}] v(p) v(n)
+} -returnCodes error -match glob -result {*no vector v(n)*}
+
 cleanupTests
