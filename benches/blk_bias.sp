@@ -111,7 +111,7 @@ end
 if trst gt 0
   echo "reset_ms = $&reset_ms"
 else
-  echo "note: rst did not fall within the record"
+  echo "note: rst never stood above vdd/2"
 end
 .endc
 .end

@@ -62,7 +62,7 @@ xsi nb_int bstn si vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xbk sk vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 ad=0.46 as=0.46 pd=4.38 ps=4.38
 xsk nb_cmp bstn sk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* boost timer, 1 na into a mos cap
+* boost timer, 1 na into a mos cap; 20 x 20 um for 2 to 2.7 ms, over 1 ms past the reset
 xtc tc vpn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xct vss tc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

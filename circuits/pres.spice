@@ -10,7 +10,8 @@ xserb1 mb h b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4
 xrepa g g a vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsrca g pn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcfa a g sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* returns the replica's current from a, so that a boosted line does not load the stage's output
+* returns the replica's current from a, so that a boosted line does not load the stage's
+* output: the line's w 1 l 8 unit, as xsrca's source
 xsnka a nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * virtual-ground half: b may not take the replica current, so a follower

@@ -588,6 +588,13 @@ capacitor, that ramp ended the reset before vdd was up and the row failed at tt 
 reset again: the timer's capacitor stayed at 0.45 to 0.52 V through the dip, held by its
 source's junction; the dip was not run on the built design.
 
+**The reset's new print voided the boost fault (signoff run on commit 39201fc).** blk_bias
+measured rst's fall with a meas that found nothing under the planted fault boost_timer_open
+(rst never rises there), and the sign-off voids a run whose failed measure other lines use, so
+boost_width gave no value instead of failing and the fault check failed. Fix (commit 0561e62):
+the reset's end is the last time rst stands above vdd/2, printed only where it rose; under the
+fault boost_width reads 0.0148 ms and is missed, as the fault expects.
+
 **The bench's sensor first lacked the dC dv/dt term.** With the current into each electrode
 written as v ddC/dt alone, the virtual grounds' ripple times ddC/dt made a dc of 2 to 3 pA,
 and from the operating point their common mode rose by about 0.7 mV/ms at every corner (15 to

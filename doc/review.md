@@ -46,6 +46,15 @@ figures come from; doc/results.md holds the last sign-off run, row by row.
 | R36 the elements' well tie | top, pm_servo | met: each half's well on its own outer end; top and servo rows at every point (signoff run, commit 0561e62) |
 | R37 the servo's lead at 6 kHz moves with g | phase at every point | met: phase 89.0 to 91.8 deg (signoff run, commit 0561e62); the model bench fits the servo's share g a of 0.070, 0.079 and 0.059 at tt, ss_cold and ff_hot (same run) |
 | R38 m's common mode at power-up | startup at every corner | met: startup 2.42 to 5.76 ms (signoff run, commit 0561e62) |
+| R39 an edge-sampled servo sees the comparator's high-pass | a transient margin run at every corner | not built: the peak-sampled servo of the plan is not in the circuit; the built servo is continuous (pm_servo) |
+| R40 the phase without the servo's 6 kHz lead | phase at 9 PVT points, phase_mm | met with the continuous servo: phase 89.0 to 91.8 deg (signoff run, commit 0561e62); phase_mm pending; the sampled servo is not built |
+| R41 an edge-sampled servo puts the comparator's offset on the sine | sine_dc_mm, function_mm | not built (R39); both rows pending (signoff/pending) |
+| R42 the tap's settled dc under mismatch | a run long enough to see it settle | open: seed 5's tap dc is -43.6 mV at 80 ms, still moving 0.3 mV/ms (make settle on commit 0561e62); the HPF's dc path of the plan is not built |
+| R43 sampling pulses would double the top run's CPU | one top run's CPU before and after; CI's sum | not built: no sampling pulses; CI's sum on commit ed346ca is 102.2 CPU minutes |
 | R44 the CSA's virtual grounds at power-up | reset across Cf; startup bench saves them; vg_csa_gap | CSA met at tt, ss_cold (2.0, 2.1 mV), open at ff_hot (23.7 mV, leakage); HPF not reset (signoff/pending: vg_hpf); signoff run, commit 0561e62 |
+| R45 the sine overruns the integrator at the low-supply crossing with rc low | the crossing runs, nominal and 20 seeds; headroom at rc low | open: C is not resized; at ss, 1.62 V, 0 C, rc low the nominal window is refused (4.35 mV, make crossings on commit 0561e62); no headroom table at rc low (signoff/pending: crossings) |
+| R46 the jitter estimate uses the operating point's high-pass corner | doc/jitter.md and the datasheet | open: both quote the estimate with that corner (15.9 to 22.6 ns) and doc/jitter.md the one without it (27.7 to 30.3 ns) (make jitter on commit 0561e62); the running circuit's conductance is not used |
+| R47 model_gain compares the model with its own fit's run | project rows on figures the fit did not use | open: no such row yet |
+| R48 the HD3 sweep's three points | make hd3sweep; hd3_model | open: three points, the model 15.6 and 17.8 dB off at 50 and 150 % (make hd3sweep on commit 0561e62; signoff/pending: hd3_model); the floor run is not made |
 
 The servo's plan reviews (R19 to R38) are tabled in full, with each failing case, in doc/design_review.rst.
