@@ -335,5 +335,6 @@ doc/failures.md has the runs.
      - Boosted replica current raised the CSA's output common mode 135 to 450 mV; a late
        release left q/Cf on Cf; 1 ms ramps end the reset early.
      - high
-     - Replica sink; reset ends inside longer boost; ramp open.
+     - Replica sink; reset ends inside longer boost; supply to rise within 1 ms
+       (datasheet), the 1 ms ramp open at ss_cold.
      - startup, vg_csa_gap

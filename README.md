@@ -46,8 +46,9 @@ them to its outputs, so that a stability bench can open the common-mode loop as 
 differential one. The csa brings its ota's outputs (oop, oon) out apart from outp and outn,
 which carry its feedback, common-mode sense and load; the readout ties each pair, and the
 stability bench opens the loop between them, on the drawn cell as well as the schematic.
-The bias's rst, high for the first 0.65 to 0.8 ms after power-up, resets the csa across its
-feedback capacitors; benches that hold the csa alone tie rst to vss.
+The bias's rst, high for the first 0.65 to 0.8 ms after a supply rise of 20 us or less,
+resets the csa across its feedback capacitors; benches that hold the csa alone tie rst to
+vss.
 
 ## Results
 

@@ -15,10 +15,10 @@ bootstrapped pseudo-resistor of some tens of gigaohms: a nanoamp source through 
 diode-connected replica holds the series devices' gate at a fixed offset from their own end,
 and a floating capacitor carries that offset with the output, so the resistance stays high
 over the full swing and the corner stays at a few hertz. For the first 0.65 to 0.8 ms after
-power-up a switch across each Cf resets the CSA, so that the virtual grounds, whose dc the
-sensor's bias and so its charge follow, start at the outputs' common mode. A capacitive gain
-stage (HPF) with Cin/Cf2 = 2 follows, so the tap, the HPF's output, carries 2q/Cf: 0.8 V peak
-differential at the full-scale charge of 0.4 pC peak.
+a supply rise of 20 us or less a switch across each Cf resets the CSA, so that the virtual
+grounds, whose dc the sensor's bias and so its charge follow, start at the outputs' common
+mode. A capacitive gain stage (HPF) with Cin/Cf2 = 2 follows, so the tap, the HPF's output,
+carries 2q/Cf: 0.8 V peak differential at the full-scale charge of 0.4 pC peak.
 
 The integrator takes the tap through a unity capacitive buffer and a 5.3 Mohm poly resistor
 into a Miller integrator with 5 pF, R C = 1/(2 pi 6 kHz), so the sine has the tap's amplitude
@@ -41,10 +41,10 @@ returns its bias current to ground, so a boosted line does not move its stage's 
 
 | pin | direction | domain | description |
 |---|---|---|---|
-| vdd | supply | vdd | 1.62 to 1.98 V, about 15.5 uA |
+| vdd | supply | vdd | 1.62 to 1.98 V, about 15.5 uA; must rise from 0 V to its final value within 1 ms |
 | vss | supply | vss | ground |
 | iref | input | vdd | reference current, 1 uA into the pin from vdd |
-| inp, inn | input | vss to vdd, held at vcm | sense electrodes; virtual grounds at about 0.8 V through the CSA's feedback, reset there within 0.8 ms of power-up; at ff_hot they then stand about 20 mV above their operating point and take about 0.4 s to reach it |
+| inp, inn | input | vss to vdd, held at vcm | sense electrodes; virtual grounds at about 0.8 V through the CSA's feedback, reset there within 0.8 ms of a supply rise of 20 us or less; at ff_hot they then stand about 20 mV above their operating point and take about 0.4 s to reach it |
 | tapp, tapn | output | vdd | amplitude tap, 2 V/pC differential around vcm, 0.8 V peak at full scale; drives 1 pF a side |
 | sinp, sinn | output | vdd | sine, +90 degrees from the charge, 2 V/pC at 6 kHz around vcm; loaded by the comparator inside |
 | clk | output | vdd | rail-to-rail clock, rising at the sine's rising zero crossing; drives one sky130_fd_sc_hd__inv_2 and 20 fF |
@@ -245,7 +245,11 @@ supply dependence other than vcm's and the clock's swing, no start-up and no mis
   point after 3.3 ms; sign-off run on commit 0561e62). On a supply ramp of 1 ms the start-up
   still runs (2.9 to 4.4 ms), but at ss_cold the virtual grounds stand 13 mV off and the
   clock's edges stay far from the sine's crossings to the record's end (signoff sim startup
-  --at tramp=1m on commit 39201fc). A dip of the supply to 0 V for 100 us did not fire the reset
-  again in the design review's runs of a prototype with half the timer's capacitor.
+  --at tramp=1m on commit 39201fc). The reset and the boost are timed by the timer's
+  capacitor from power-up, not from the supply reaching its level: on a ramp of 5 ms the
+  reset ends before vcm is up, the virtual grounds stay low, and the start-up fails, the tap
+  still far below its final at 20 ms (signoff sim startup --at tramp=5m at tt on commit
+  4436a34). A dip of the supply to 0 V for 100 us did not fire the reset again in the design
+  review's runs of a prototype with half the timer's capacitor.
 - The CSA alone is drawn; the other blocks are simulated from their schematics with
   estimated wire loads.
