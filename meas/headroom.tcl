@@ -18,10 +18,7 @@ proc measure_headroom {file} {
     set rows {}
     dict for {ota spec} $otas {
         lassign $spec path plus minus
-        set out {}
-        foreach p [wave::column $record $plus] n [wave::column $record $minus] {
-            lappend out [expr {$p - $n}]
-        }
+        set out [wave::differential $record $plus $minus]
         set crest [lsearch -exact $out [tcl::mathfunc::max {*}$out]]
         set trough [lsearch -exact $out [tcl::mathfunc::min {*}$out]]
         set found 0
