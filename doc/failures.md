@@ -552,17 +552,17 @@ release the clock's edges still stood 2.4 us from the sine's crossings at 25 ms 
 ff_hot.
 
 **Third attempt: the reset ending at 0.3 ms inside the 1 ms boost (the second review's
-prototype, and signoff sim startup on the tree before commit 39201fc).** The
-pseudo-resistor returns its replica's current from its driven end through a 1:1 sink from the
-nanoamp line, so a boosted line no longer moves its stage's output common mode (+1.0 mV at tt, 4 to 5 mV rms over 20 mismatch seeds in the second review's
-operating-point runs). The reset ended when the boost timer's capacitor passed about an nMOS
-threshold, 0.31 to 0.35 ms after power-up, and the boost ran on to 1.04 to 1.34 ms. The
-start-up row was met (1.76, 1.58 and 1.75 ms with the sensor below), but the boosted
-pseudo-resistor, whose large-signal decay runs with about 2.3 ms, removed only a third of the
-charge left on Cf (0.38 V at a release on a charge peak at tt), and at ss_cold the clock's
-edges still stood 1.7 us from the sine's crossings at 25 ms; with the supply ramped in 100 us
-the reset ended before the CSA's outputs had settled, and the inputs stood 14.2 mV from a run
-from the operating point.
+prototype, and signoff sim startup on the tree before commit 39201fc).** The pseudo-resistor
+returns its replica's current from its driven end through a 1:1 sink from the nanoamp line,
+so a boosted line no longer moves its stage's output common mode (+1.0 mV at tt, 4 to 5 mV
+rms over 20 mismatch seeds in the second review's operating-point runs). The reset ended when
+the boost timer's capacitor passed about an nMOS threshold, 0.31 to 0.35 ms after power-up,
+and the boost ran on to 1.04 to 1.34 ms. The start-up row was met (1.76, 1.58 and 1.75 ms
+with the sensor below), but the boosted pseudo-resistor, whose large-signal decay runs with
+about 2.3 ms, removed only a third of the charge left on Cf (0.38 V at a release on a charge
+peak at tt), and at ss_cold the clock's edges still stood 1.7 us from the sine's crossings at
+25 ms; with the supply ramped in 100 us the reset ended before the CSA's outputs had settled,
+and the inputs stood 14.2 mV from a run from the operating point.
 
 **Fix.** The same sink and reset, with the timer's capacitor doubled (W/L 20/20): the reset
 ends at 0.65 to 0.79 ms and the boost at 2.05 to 2.69 ms (blk_bias at tt, ss_cold, ff_hot),
